@@ -1,0 +1,35 @@
+CONFIG := signoff/mulvref.toml
+BENCHES := powerup psrr tempco powerdown loop
+PYTHON ?= python3
+
+.PHONY: all tools test unit signoff gmid plots clean
+
+all: tools
+	@for bench in $(BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+tools:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set; it must point at the folder that holds sky130A"; exit 1; }
+	@test -f "$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice" || { echo "no sky130A models under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	@for tool in ngspice signoff $(PYTHON); do \
+		command -v $$tool >/dev/null || { echo "$$tool is not on PATH"; exit 1; }; \
+	done
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || { echo "$(PYTHON) lacks numpy or pytest"; exit 1; }
+
+test: tools unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+gmid: tools
+	$(PYTHON) benches/gmid/tables.py
+
+plots: tools
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build

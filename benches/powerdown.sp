@@ -1,0 +1,38 @@
+mulvref power-down and wake-up
+.include $ROOT/cells/mulvref.sp
+
+* SUPPLY, 10 OHM AND 1 NH
+vsup sup 0 pwl(0 0 10u {vdd})
+rsup sup sl 10
+lsup sl vdd 1n
+
+* PD HIGH FROM 100 US TO 300 US, 1 KOHM AND 10 NS EDGES
+vpd pdin 0 pwl(0 0 100u 0 100.01u {vdd} 300u {vdd} 300.01u 0)
+rpd pdin pd 1k
+
+xdut vdd 0 pd vref mulvref
+cload vref 0 2p
+
+.tran 0.05u 400u 0 0.2u
+.control
+set num_threads=1
+save v(vref) v(pd) i(vsup) v(xdut.vreg) v(xdut.vbn) v(xdut.top) v(xdut.xcore.mid)
+run
+
+* POWERED DOWN
+meas tran idd_pd_a avg i(vsup) from=250u to=300u
+let idd_pd_na = -idd_pd_a*1e9
+print idd_pd_na
+meas tran top_pd_v find v(xdut.top) at=299u
+meas tran mid_pd_v find v(xdut.xcore.mid) at=299u
+meas tran vreg_pd_v find v(xdut.vreg) at=299u
+meas tran vref_pd_v find v(vref) at=299u
+
+* WAKE-UP, LAST ENTRY INTO THE 1 % BAND
+meas tran vref_wake_v find v(vref) at=399u
+let band = abs(v(vref) - vref_wake_v) - 0.01*vref_wake_v
+meas tran t_band when band=0 cross=last from=300u to=399u
+let t_wake_us = (t_band - 300u)*1e6
+print t_wake_us
+.endc
+.end

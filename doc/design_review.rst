@@ -1,0 +1,266 @@
+Design review
+=============
+
+mulvref is an all-MOS 1.2 V reference for SKY130. A super-source-follower
+pre-regulator makes the quiet rail vreg from vdd, and a beta-multiplier bias
+and a gate-voltage core run from vreg. The design follows Huang et al.,
+"A -100 dB Power Supply Rejection Ratio Non-bandgap Voltage Reference",
+sections 2.1 to 2.3.
+
+The plan was reviewed before any circuit was simulated, by readers who had no
+part in it. They worked concrete cases through it by hand, in ordinary
+operation, at limits and mode changes, and against the budgets. Each finding
+was checked against the kit's model cards or the signoff manual, and the plan
+was fixed. We keep each finding here with the run that now covers it.
+
+Runs named below are those of ``signoff run`` in CI at three corners:
+
+- tt, at 3.3 V and 27 C
+- ss_cold, at ss, 3.0 V and -40 C with high res and cap
+- ff_hot, at ff, 3.6 V and 125 C with low res and cap
+
+The crossings are run once outside CI before the corners count as closed.
+None of them has been run yet.
+
+Plan review findings
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 9 25 20 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR1
+     - The first arrangement subtracted an NMOS whose source sat at vref, and
+       body effect raised its threshold by about 0.4 V. The core's top node
+       then reached about 2.5 V at ss and -40 C, which left vreg a window of
+       about 0.1 V at 3.0 V.
+     - Blocker for that arrangement
+     - No NMOS in the core has its source above vss. The present core (see
+       the last section) keeps this, with the source of M13 at vss and each
+       PMOS in a well at its own source.
+     - powerup at ss_cold, which is ss at -40 C and 3.0 V, prints ``vreg_v``,
+       ``top_v`` and ``headroom_v``.
+     - Printed at every corner, but no row judges the headroom. The same case
+       with res and cap against the transistor corner is a crossing and has
+       not been run.
+   * - DR2
+     - M5's source, M4's drain and Cc met at the vreg port inside
+       ``mulvref_prereg``, where no deck can place a probe. A probe in the
+       vreg wire would open only the weak loops through the loads, so
+       ``pm_deg`` would find no crossing and ``pm`` would fail at every corner.
+     - Major
+     - M5's source is the prereg's own port vfb, joined to vreg only in the
+       top cell. The loop bench wires the five blocks as the top does, with
+       Tian's double injection in the vfb wire and a second probe in the vbn
+       wire into the prereg.
+     - loop at every corner, judged by ``pm``, ``loop_op`` and ``loop2``. A
+       vdd step in transient, compared once with the AC result.
+     - Fixed. The vdd step has not been run.
+   * - DR3
+     - ng follows vdd, so the output conductance of M3 feeds N gds3 of the
+       ripple into the 1:8 mirror, as much as M2's own gds2 when the Early
+       voltages match. vdd to vreg is then about 6 dB worse than budgeted,
+       and a model without the term misses by as much.
+     - Major
+     - M3 is made long, as two NMOS units of W 1 um and L 20 um each, and is
+       not cascoded. The N gds3 term is in the budget and is to be in the
+       model.
+     - psrr at the three corners, judged by ``psrr_1k``, and the model row
+       ``model_psrr``.
+     - Fixed by length. ``psrr_1k`` is met at all three corners on the
+       schematic. No simulation has yet shown that N gds3 stays under a tenth
+       of gds2. The model row is pending with the model.
+   * - DR4
+     - Extraction renumbers a block's devices, so a deck or model that reads
+       a device vector such as ``@m...[gm]`` stops with an error. ``psrr_1k``,
+       ``pm`` and ``model_psrr`` would then fail at every corner once the
+       prereg is drawn.
+     - Major
+     - Benches read ports, nodes and source currents only, and the model is
+       to do the same, with the vdd source current in place of I2 and R_SS
+       from an AC current injected at vreg.
+     - psrr and the model through ``signoff run`` with the first prereg
+       layout in place.
+     - The benches read no device vectors. The run with a drawn prereg waits
+       for its layout, which is not drawn, and the model is not built.
+   * - DR5
+     - In the zero-current state at ss_cold, capacitive dividers from vdd to
+       vreg and from the dead core into the 2 pF load give about -85 dB at
+       1 kHz, so ``psrr_1k`` passes. No row judged the operating point that
+       the run had found.
+     - Major
+     - psrr and loop start from a ``.nodeset`` near the operating point and
+       print it. The project rows hold ``vref_op_v`` within 1.08 to 1.32 V and
+       ``idd_op_ua`` at 2.0 uA or more, half its 4.1 uA at tt.
+     - ``psrr_op``, ``psrr_op_current`` and ``loop_op`` at every corner. The
+       model's own operating-point row comes with the model.
+     - Fixed for psrr and loop. The planted fault disables the start-up's vbn
+       injector and must fail the powerup rows. That it also fails the
+       operating-point rows, as the review asked, has not been shown.
+   * - DR6
+     - A start-up that sensed vref still saw 1.08 V after a 1 ms dip of vdd
+       to 0.5 V, because the 2 pF load kept its charge, so it never fired.
+       Injection into vbn also raised the core's sinks before M11 followed,
+       which pulled vref down and could leave the start-up stuck at ss, -40 C
+       and 3.6 V.
+     - Major
+     - The start-up senses vbn, injects into vbn and lifts vref through two
+       NMOS followers from vdd. Its weak pull-up is gated by pd and by the
+       core's top node, so injection holds until the core itself is up. It
+       is disabled while pd is high.
+     - ``brownout`` at every corner, which reads vref 20 us after vdd returns
+       from 0.5 V. The crossings ss at -40 C and 3.6 V, and ff at 125 C and
+       3.0 V for the wake time.
+     - Fixed, with the row at every corner. Neither crossing has been run.
+   * - DR7
+     - The kit's skew cards move the NMOS threshold by -45 or +45 mV and the
+       PMOS by +80 or -80 mV, so a weighted-VGS output moves by 125 mV or more
+       at sf and fs. That is past the 120 mV between 1.2 V and either bound of
+       ``vref_corners``, and ss and ff hide it because they move both types
+       the same way.
+     - Major, at the crossings
+     - The skew shifts are in the estimates. sf and fs are run at the
+       crossings and their untrimmed vref is recorded, and the trim ladder of
+       a later phase is sized for about 0.2 V.
+     - powerup at sf and fs at both temperature ends, with the res corner
+       that adds.
+     - Not run yet. No untrimmed figure is recorded.
+   * - DR8
+     - kind models simulates a cell with no layout from its schematic with
+       only a note. A pending row ``mulvref:spec:psrr_1k`` with nothing
+       failing under it is itself a failing item, so the spec check would
+       fail on every landing until the core is drawn.
+     - Major, verification
+     - The open layouts are listed in ``signoff/pending`` under keys with no
+       colon, ``mulvref_prereg-layout`` and ``mulvref_core-layout``.
+     - ``signoff run``.
+     - Fixed. The two keys read OPEN, not FAIL, while both blocks are
+       schematic.
+   * - DR9
+     - With a 4:1 pair in weak inversion I1 R1 is only 50 mV, and a pair and
+       mirror of 50 um2 give a bias current sigma of 5.8 %. Through
+       dvref/dln(Ib) of 0.17 to 0.21 V that alone is 10 to 12 mV at tt and 13
+       to 16 mV at ff_hot, against the 12 mV limit.
+     - Blocker as sized
+     - The plan takes matched pair and mirror devices of 200 um2, I1 R1 of at
+       least 150 mV, and a budget kept term by term.
+     - ``vref_sigma`` at the three corners, 30 fixed-seed samples at each. A
+       tt run with R1 scaled by 1.01 to measure the sensitivity.
+     - The sigma is printed by ``signoff run`` at all three corners. The run
+       with R1 scaled by 1.01 has not been run.
+   * - DR10
+     - The overdrive term that cancels the threshold slope scales with 1/R1,
+       and R1 moves by about 15 % at the res corners while the transistor
+       corners move only thresholds. The leftover slope gives 185 to
+       260 ppm/C at ff_hot and 130 to 165 ppm/C at ss_cold.
+     - Major
+     - The estimates use the kit's slopes, the overdrive term is budgeted at
+       plus or minus 17 %, and the tt target is 50 ppm/C.
+     - tempco at the three corners, judged by ``tc``. tt runs with R1 scaled
+       by 0.85 and by 1.15.
+     - ``tc`` runs at every corner. The two scaled R1 runs have not been run.
+   * - DR11
+     - Three or four direct paths at about -85 dB each add with the main path
+       to about -69 dB, which leaves 3 to 4 dB of margin rather than 10, and
+       DC had no split of its own. A vreg-fed PMOS in a well tied to vdd
+       passes about 0.23 of the ripple by body effect, which puts vreg near
+       -13 dB.
+     - Minor, major if wells go to vdd
+     - The direct paths are budgeted together at -80 dB at 1 kHz and -90 dB
+       at DC, and the main path at -85 dB. Every PMOS fed from vreg or from
+       the core's top node has its well tied to its own source or to vreg,
+       never to vdd.
+     - psrr at the three corners, judged by ``psrr_1k`` and ``psrr_dc``. The
+       well ties are read in the cell netlists.
+     - Fixed. ``psrr_1k`` is met at all three corners on the schematic, and
+       the netlists tie the wells as stated.
+
+Later cases
+-----------
+
+The plan was read again after these fixes, and three more cases were found.
+Nothing was simulated at that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 30 18 14
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - The wake row could pass while the macro settled at a wrong vref after
+       power-down. ``t_wake_us`` was measured against the final value and no
+       row judged that value. After power-down ng also starts at vdd, which
+       gives the mirror no kick.
+     - powerdown prints ``vref_wake_v``, the settled vref after release, and
+       ``t_wake_us`` is taken at the last entry into the 1 % band.
+     - ``wake`` and ``wake_level`` at every corner.
+     - Fixed.
+   * - R2
+     - The model multiplies vdd to vreg by vreg to vref and leaves out the
+       direct paths, so it can miss the transistors by about 9 dB, and a
+       signed error would hide the miss. A vreg to vref ratio taken from the
+       same supply run would make the product equal the simulation, and the
+       comparison would test nothing.
+     - A direct-path term measured with vreg held quiet in AC, vreg to vref
+       from a run that drives vreg alone, and ``psrr_error_db`` taken as an
+       absolute difference.
+     - ``model_psrr``, once the model and its bench exist.
+     - Not built yet. Listed in ``signoff/pending`` with the model.
+   * - R3
+     - The core's inner nodes floated in power-down, because the pd clamps
+       reached only the block's ports.
+     - ``mulvref_core`` has a pd port and NMOS switches to vss on its top and
+       mid nodes. powerdown prints ``top_pd_v`` and ``mid_pd_v``.
+     - ``pd_top`` and ``pd_mid``, within plus or minus 50 mV of vss at every
+       corner.
+     - Fixed.
+
+Change of the core since the review
+-----------------------------------
+
+The review read the paper's core, the NMOS VGS of M13 weighted by a diode
+divider, less the VSG of M12. That core does not carry over to this kit. The
+PMOS threshold here is about 1.03 V in magnitude, above the NMOS threshold of
+about 0.77 V. A PMOS lower diode biased at the NMOS gate voltage therefore
+runs in weak inversion, and its current, and with it the weight of the
+divider, grows exponentially with temperature. A first run of that core
+drifted by about +7 mV/K. With a bias current that rises about as T to the
+power 1.2, the weighted sums in which the thresholds cancel reach zero drift
+only near 1.0 V in the NMOS form or 1.4 V in the PMOS form, and neither is
+1.2 V.
+
+The core now stacks two diodes. M13, an NMOS diode, and M12, a PMOS diode,
+sit in series below the top node, each near its own zero-TC current density,
+so top is the sum of the two gate voltages. Two equal PMOS diodes, M15 over
+M14, each in its own well, halve top, so vref is half of top.
+
+The change touches several findings, and we note where:
+
+- The fix of DR1 still holds, since M13 has its source at vss and each PMOS
+  of the core has its well at its own source.
+- The top node now sits at twice vref, near 2.4 V, which is above the plan's
+  2.2 V at tt. ``headroom_v`` of powerup shows the margin, and no row judges
+  it.
+- By the card shifts alone, vref now moves by half the sum of the two
+  threshold shifts. The skews move the two types in opposite directions, so
+  this is a hand estimate of about 18 mV at sf and fs (DR7). The crossings
+  that would check it have not been run.
+- The zero-TC densities are set by the bias current and so by R1, which makes
+  the scaled R1 runs of DR9 and DR10 the more needed.
+- The plan's model takes the equations of section 2.2 of the paper, whose
+  core terms are those of the weighted core. It needs the terms of this core
+  before it is built.
+
+This change has not been reviewed by anyone who had no part in making it.
+Until it is, the findings above that concern the core rest on the earlier
+core and on the reasoning in this section.

@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/mulvref.toml"
+WORK = ROOT / "build" / "plots"
+NOTE = "made by doc/plots.py from signoff sim at {corner}, schematic"
+
+# WHAT EACH PLOT WRITES OUT
+PLOTS = {
+    "powerup": "v(vdd) v(xdut.vreg) v(vref)",
+    "powerdown": "v(pd) v(xdut.vreg) v(vref)",
+    "psrr": "rejection_db vreg_db",
+    "tempco": "v(vref)",
+}
+
+
+def rerun(bench, corner, vectors):
+    """Run the bench once through signoff, then again in ngspice with its vectors written out."""
+    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner],
+                   cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    source = ROOT / "build" / "signoff" / f"mulvref.sim.{bench}" / "spec" / bench / corner
+    target = WORK / f"{bench}_{corner}"
+    if target.exists():
+        shutil.rmtree(target)
+    shutil.copytree(source, target)
+    deck = (target / "run.sp").read_text().splitlines()
+    end = max(i for i, line in enumerate(deck) if line.strip().lower() == ".endc")
+    deck.insert(end, f"wrdata waves.txt {vectors}")
+    (target / "run.sp").write_text("\n".join(deck) + "\n")
+    subprocess.run(["ngspice", "-b", "run.sp"], cwd=target, check=True,
+                   stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    data = np.loadtxt(target / "waves.txt")
+    if data.ndim != 2 or len(data) < 10:
+        raise SystemExit(f"{bench} at {corner}: no waveform written")
+    return data
+
+
+def finish(figure, axis, name, corner):
+    axis.grid(True, alpha=0.3)
+    figure.text(0.99, 0.01, NOTE.format(corner=corner), ha="right", fontsize=7, color="gray")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / f"{name}.png", dpi=90)
+    plt.close(figure)
+
+
+def main():
+    corner = "tt"
+    WORK.mkdir(parents=True, exist_ok=True)
+
+    # POWER-UP AND BROWN-OUT
+    data = rerun("powerup", corner, PLOTS["powerup"])
+    figure, axis = plt.subplots(figsize=(7, 3.6))
+    for column, label in ((1, "vdd"), (3, "vreg"), (5, "vref")):
+        axis.plot(data[:, 0] * 1e6, data[:, column], label=label)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("V")
+    axis.set_title("Power-up from a 10 us ramp, then a 1 ms brown-out to 0.5 V")
+    axis.legend(loc="center right")
+    finish(figure, axis, "powerup", corner)
+
+    # POWER-DOWN AND WAKE-UP
+    data = rerun("powerdown", corner, PLOTS["powerdown"])
+    figure, axis = plt.subplots(figsize=(7, 3.6))
+    for column, label in ((1, "pd"), (3, "vreg"), (5, "vref")):
+        axis.plot(data[:, 0] * 1e6, data[:, column], label=label)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("V")
+    axis.set_title("Power-down from 100 us to 300 us")
+    axis.legend(loc="center right")
+    finish(figure, axis, "powerdown", corner)
+
+    # SUPPLY REJECTION
+    data = rerun("psrr", corner, PLOTS["psrr"])
+    figure, axis = plt.subplots(figsize=(7, 3.6))
+    axis.semilogx(data[:, 0], data[:, 1], label="vref / vdd pin")
+    axis.semilogx(data[:, 2], data[:, 3], label="vreg / vdd pin")
+    axis.axhline(-65, color="red", linestyle="--", linewidth=0.8, label="-65 dB at 1 kHz")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("dB")
+    axis.set_title("Supply rejection, 10 ohm and 1 nH source, 2 pF load")
+    axis.legend(loc="lower right")
+    finish(figure, axis, "psrr", corner)
+
+    # DRIFT
+    figure, axis = plt.subplots(figsize=(7, 3.6))
+    for name in ("tt", "ss_cold", "ff_hot"):
+        data = rerun("tempco", name, PLOTS["tempco"])
+        axis.plot(data[:, 0], data[:, 1], label=name)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("vref (V)")
+    axis.set_title("vref against temperature at the three corners")
+    axis.legend()
+    finish(figure, axis, "tempco", "tt, ss_cold and ff_hot")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
