@@ -2,7 +2,7 @@ CONFIG := signoff/mulvref.toml
 BENCHES := powerup psrr tempco powerdown loop
 PYTHON ?= python3
 
-.PHONY: all tools test unit signoff gmid plots clean
+.PHONY: all tools test unit signoff gmid r1scan plots clean
 
 all: tools
 	@for bench in $(BENCHES); do \
@@ -27,6 +27,10 @@ signoff:
 
 gmid: tools
 	$(PYTHON) benches/gmid/tables.py
+	$(PYTHON) benches/gmid/headroom.py
+
+r1scan: tools
+	$(PYTHON) benches/r1scan.py
 
 plots: tools
 	$(PYTHON) doc/plots.py

@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+WORK = ROOT / "build" / "r1scan"
+CONFIG = "signoff/mulvref.toml"
+LEG = re.compile(r"^(xr1[abc] .* sky130_fd_pr__res_high_po w=\S+ l=)(\S+)", re.M)
+
+# R1 SCALES
+# 1.01 gives the sensitivity of vref to the bias current, 0.85 and 1.15 the drift at the res spread.
+SCALES = (0.85, 1.0, 1.01, 1.15)
+
+
+def copy_with_r1(scale):
+    target = WORK / f"r1_{scale:g}"
+    if target.exists():
+        shutil.rmtree(target)
+    for folder in ("cells", "benches", "signoff"):
+        shutil.copytree(ROOT / folder, target / folder)
+    cell = target / "cells" / "mulvref_ibias.sp"
+    text, count = LEG.subn(lambda match: f"{match.group(1)}{float(match.group(2)) * scale:.4g}", cell.read_text())
+    if count != 3:
+        raise SystemExit(f"expected three R1 legs in mulvref_ibias.sp, found {count}")
+    cell.write_text(text)
+    return target
+
+
+def figure(folder, bench, name):
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt"],
+                            cwd=folder, capture_output=True, text=True)
+    match = re.search(rf"\b{name}=([-+\d.eE]+)", result.stdout)
+    if result.returncode != 0 or not match:
+        raise SystemExit(f"{bench} in {folder.name} gave no {name}:\n{result.stdout}{result.stderr}")
+    return float(match.group(1))
+
+
+def main():
+    rows = []
+    for scale in SCALES:
+        folder = copy_with_r1(scale)
+        rows.append((scale, figure(folder, "tempco", "vref_27_v"), figure(folder, "tempco", "tc_ppm")))
+    nominal = next(row for row in rows if row[0] == 1.0)
+    print("R1 scale | vref at 27 C (V) | tc (ppm/C) | change of vref (mV)")
+    for scale, vref, drift in rows:
+        print(f"{scale:g} | {vref:.4f} | {drift:.1f} | {(vref - nominal[1]) * 1e3:+.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
