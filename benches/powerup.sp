@@ -35,7 +35,8 @@ meas tran vdd_v find v(vdd) at=t_settled
 meas tran idd_a avg i(vsup) from=t_idd to=t_settled
 let idd_ua = -idd_a*1e6
 let headroom_v = vdd_v - vreg_v
-print idd_ua headroom_v
+let top_margin_v = vreg_v - top_v
+print idd_ua headroom_v top_margin_v
 
 * BROWN-OUT RECOVERY
 let t_back = tdip + 1m + 1u + 20u

@@ -46,9 +46,9 @@ Plan review findings
        PMOS in a well at its own source.
      - powerup at ss_cold, which is ss at -40 C and 3.0 V, prints ``vreg_v``,
        ``top_v`` and ``headroom_v``.
-     - Printed at every corner, but no row judges the headroom. The same case
-       with res and cap against the transistor corner is a crossing and has
-       not been run.
+     - Judged at every corner by ``m2_headroom`` and ``m11_headroom``, at
+       least 0.15 V each. The same case with res and cap against the
+       transistor corner is a crossing and has not been run.
    * - DR2
      - M5's source, M4's drain and Cc met at the vreg port inside
        ``mulvref_prereg``, where no deck can place a probe. A probe in the
@@ -61,7 +61,9 @@ Plan review findings
        wire into the prereg.
      - loop at every corner, judged by ``pm``, ``loop_op`` and ``loop2``. A
        vdd step in transient, compared once with the AC result.
-     - Fixed. The vdd step has not been run.
+     - Fixed. A 50 mV vdd step at tt, run once outside CI, settles vreg
+       within 0.2 us with one small undershoot, as 80 deg predicts
+       (doc/design_notes.rst).
    * - DR3
      - ng follows vdd, so the output conductance of M3 feeds N gds3 of the
        ripple into the 1:8 mirror, as much as M2's own gds2 when the Early
@@ -74,8 +76,8 @@ Plan review findings
      - psrr at the three corners, judged by ``psrr_1k``, and the model row
        ``model_psrr``.
      - Fixed by length. ``psrr_1k`` is met at all three corners on the
-       schematic. No simulation has yet shown that N gds3 stays under a tenth
-       of gds2. The model row is pending with the model.
+       schematic. A one-off operating point at tt gives N gds3 / gds2 = 0.07.
+       The model row is pending with the model.
    * - DR4
      - Extraction renumbers a block's devices, so a deck or model that reads
        a device vector such as ``@m...[gm]`` stops with an error. ``psrr_1k``,
@@ -97,7 +99,7 @@ Plan review findings
      - Major
      - psrr and loop start from a ``.nodeset`` near the operating point and
        print it. The project rows hold ``vref_op_v`` within 1.08 to 1.32 V and
-       ``idd_op_ua`` at 2.0 uA or more, half its 4.1 uA at tt.
+       ``idd_op_ua`` at 2.8 uA or more, half its 5.7 uA at tt.
      - ``psrr_op``, ``psrr_op_current`` and ``loop_op`` at every corner. The
        model's own operating-point row comes with the model.
      - Fixed for psrr and loop. The planted fault disables the start-up's vbn
@@ -152,8 +154,11 @@ Plan review findings
        least 150 mV, and a budget kept term by term.
      - ``vref_sigma`` at the three corners, 30 fixed-seed samples at each. A
        tt run with R1 scaled by 1.01 to measure the sensitivity.
-     - The sigma is printed by ``signoff run`` at all three corners. The run
-       with R1 scaled by 1.01 has not been run.
+     - The NMOS pair is built of stacked units of 80 um2 (160 um2 for M7,
+       640 um2 for M8), the PMOS mirror of 100 um2 units (200 um2 a side),
+       and I1 R1 is 149 mV. ``vref_sigma`` is met at the three corners. The
+       R1 scan (``make r1scan``) gives -3.4 mV for R1 scaled by 1.01, so
+       dvref/dln(Ib) is about 0.34 V, twice the plan's figure.
    * - DR10
      - The overdrive term that cancels the threshold slope scales with 1/R1,
        and R1 moves by about 15 % at the res corners while the transistor
@@ -164,7 +169,8 @@ Plan review findings
        plus or minus 17 %, and the tt target is 50 ppm/C.
      - tempco at the three corners, judged by ``tc``. tt runs with R1 scaled
        by 0.85 and by 1.15.
-     - ``tc`` runs at every corner. The two scaled R1 runs have not been run.
+     - ``tc`` is met at every corner. The R1 scan at tt gives 213 ppm/C for
+       R1 scaled by 0.85 and 209 ppm/C for 1.15.
    * - DR11
      - Three or four direct paths at about -85 dB each add with the main path
        to about -69 dB, which leaves 3 to 4 dB of margin rather than 10, and
@@ -234,7 +240,7 @@ PMOS threshold here is about 1.03 V in magnitude, above the NMOS threshold of
 about 0.77 V. A PMOS lower diode biased at the NMOS gate voltage therefore
 runs in weak inversion, and its current, and with it the weight of the
 divider, grows exponentially with temperature. A first run of that core
-drifted by about +7 mV/K. With a bias current that rises about as T to the
+drifted by about +5 mV/K on average. With a bias current that rises about as T to the
 power 1.2, the weighted sums in which the thresholds cancel reach zero drift
 only near 1.0 V in the NMOS form or 1.4 V in the PMOS form, and neither is
 1.2 V.
@@ -249,14 +255,14 @@ The change touches several findings, and we note where:
 - The fix of DR1 still holds, since M13 has its source at vss and each PMOS
   of the core has its well at its own source.
 - The top node now sits at twice vref, near 2.4 V, which is above the plan's
-  2.2 V at tt. ``headroom_v`` of powerup shows the margin, and no row judges
-  it.
+  2.2 V at tt. ``m2_headroom`` and ``m11_headroom`` judge the margin on
+  either side of vreg at every corner.
 - By the card shifts alone, vref now moves by half the sum of the two
   threshold shifts. The skews move the two types in opposite directions, so
   this is a hand estimate of about 18 mV at sf and fs (DR7). The crossings
   that would check it have not been run.
-- The zero-TC densities are set by the bias current and so by R1, which makes
-  the scaled R1 runs of DR9 and DR10 the more needed.
+- The zero-TC densities are set by the bias current and so by R1. The R1
+  scan of DR9 and DR10 shows vref moving by -0.34 V for each unit of ln(R1).
 - The plan's model takes the equations of section 2.2 of the paper, whose
   core terms are those of the weighted core. It needs the terms of this core
   before it is built.
