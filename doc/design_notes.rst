@@ -161,7 +161,7 @@ M11 in triode
 Start-up pull-up current
    The first pull-up, four L 20 um devices gated by pd alone, drew 0.39 uA
    once released. Fix: the pull-up is gated by a node that rises once the
-   circuit runs, first vreg and then top, so that it is under |Vth| in normal
+   circuit runs, first vreg and then top, so that it sits below the threshold in normal
    operation.
 
 Start-up that quit early
