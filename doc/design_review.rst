@@ -59,8 +59,9 @@ Plan review findings
        top cell. The loop bench wires the five blocks as the top does, with
        Tian's double injection in the vfb wire and a second probe in the vbn
        wire into the prereg.
-     - loop at every corner, judged by ``pm``, ``loop_op`` and ``loop2``. A
-       vdd step in transient, compared once with the AC result.
+     - loop at every corner, judged by ``pm``, ``gain_margin``, ``loop_op``
+       and ``loop2``. A vdd step in transient, compared once with the AC
+       result.
      - Fixed. A 50 mV vdd step at tt, run once outside CI, settles vreg
        within 0.2 us with one small undershoot, as 80 deg predicts
        (doc/design_notes.rst).
@@ -100,8 +101,10 @@ Plan review findings
      - psrr and loop start from a ``.nodeset`` near the operating point and
        print it. The project rows hold ``vref_op_v`` within 1.08 to 1.32 V and
        ``idd_op_ua`` at 2.8 uA or more, half its 5.7 uA at tt.
-     - ``psrr_op``, ``psrr_op_current`` and ``loop_op`` at every corner. The
-       model's own operating-point row comes with the model.
+     - ``psrr_op``, ``psrr_op_current`` and ``loop_op`` at every corner, and
+       likewise ``tempco_op`` for the drift sweep and ``mismatch_level``, which
+       holds every mismatch sample inside 1.08 to 1.32 V. The model's own
+       operating-point row comes with the model.
      - Fixed for psrr and loop. The planted fault disables the start-up's vbn
        injector and must fail the powerup rows. That it also fails the
        operating-point rows, as the review asked, has not been shown.
@@ -228,7 +231,7 @@ Nothing was simulated at that reading.
      - ``mulvref_core`` has a pd port and NMOS switches to vss on its top and
        mid nodes. powerdown prints ``top_pd_v`` and ``mid_pd_v``.
      - ``pd_top`` and ``pd_mid``, within plus or minus 50 mV of vss at every
-       corner.
+       corner, with ``pd_vreg`` and ``pd_vref`` on the clamped ports.
      - Fixed.
 
 Change of the core since the review

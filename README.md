@@ -57,7 +57,7 @@ The table gives the worst figure of `signoff run signoff/mulvref.toml` over the 
 | vref 20 us after a 1 us and a 1 ms ramp | 1.08 to 1.32 V | 1.231 to 1.264 V | tt, ff_hot | powerup |
 | Model against transistors, PSRR at 1 kHz | at most 3 dB | not built | | model |
 
-The project's own rows hold the operating point of the small-signal benches, the headroom on either side of vreg, the brown-out recovery, the settled vref after power-down, the core's inner nodes in power-down and the positive loop through the bias. They are listed with the rows above in signoff/mulvref.toml, and all of them are met at the three corners.
+The project's own rows hold the operating point of the small-signal and drift benches, the vref of every mismatch sample, the loop's gain margin, the headroom on either side of vreg, the brown-out recovery, the settled vref after power-down, the core's inner nodes and the clamped ports in power-down and the positive loop through the bias. They are listed with the rows above in signoff/mulvref.toml, and all of them are met at the three corners.
 
 The full table, with least and greatest figures, is written to build/signoff/mulvref/spec/table.md by each run. The plots in doc/ are made by `make plots` (doc/plots.py) at tt from the schematic.
 
