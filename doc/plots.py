@@ -84,7 +84,7 @@ def main():
     figure, axis = plt.subplots(figsize=(7, 3.6))
     axis.semilogx(data[:, 0], data[:, 1], label="vref / vdd pin")
     axis.semilogx(data[:, 2], data[:, 3], label="vreg / vdd pin")
-    axis.axhline(-65, color="red", linestyle="--", linewidth=0.8, label="-65 dB at 1 kHz")
+    axis.plot([1e3], [-65], "rv", label="limit at 1 kHz, -65 dB")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("dB")
     axis.set_title("Supply rejection, 10 ohm and 1 nH source, 2 pF load")
