@@ -53,31 +53,26 @@ def finish(figure, axis, name, corner):
     plt.close(figure)
 
 
+def time_plot(bench, corner, labels, title):
+    data = rerun(bench, corner, PLOTS[bench])
+    figure, axis = plt.subplots(figsize=(7, 3.6))
+    for index, label in enumerate(labels):
+        axis.plot(data[:, 0] * 1e6, data[:, 2 * index + 1], label=label)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("V")
+    axis.set_title(title)
+    axis.legend(loc="center right")
+    finish(figure, axis, bench, corner)
+
+
 def main():
     corner = "tt"
     WORK.mkdir(parents=True, exist_ok=True)
 
-    # POWER-UP AND BROWN-OUT
-    data = rerun("powerup", corner, PLOTS["powerup"])
-    figure, axis = plt.subplots(figsize=(7, 3.6))
-    for column, label in ((1, "vdd"), (3, "vreg"), (5, "vref")):
-        axis.plot(data[:, 0] * 1e6, data[:, column], label=label)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("V")
-    axis.set_title("Power-up from a 10 us ramp, then a 1 ms brown-out to 0.5 V")
-    axis.legend(loc="center right")
-    finish(figure, axis, "powerup", corner)
-
-    # POWER-DOWN AND WAKE-UP
-    data = rerun("powerdown", corner, PLOTS["powerdown"])
-    figure, axis = plt.subplots(figsize=(7, 3.6))
-    for column, label in ((1, "pd"), (3, "vreg"), (5, "vref")):
-        axis.plot(data[:, 0] * 1e6, data[:, column], label=label)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("V")
-    axis.set_title("Power-down from 100 us to 300 us")
-    axis.legend(loc="center right")
-    finish(figure, axis, "powerdown", corner)
+    # POWER-UP, BROWN-OUT AND POWER-DOWN
+    time_plot("powerup", corner, ("vdd", "vreg", "vref"),
+              "Power-up from a 10 us ramp, then a 1 ms brown-out to 0.5 V")
+    time_plot("powerdown", corner, ("pd", "vreg", "vref"), "Power-down from 100 us to 300 us")
 
     # SUPPLY REJECTION
     data = rerun("psrr", corner, PLOTS["psrr"])
