@@ -2,7 +2,7 @@ CONFIG := signoff/mulvref.toml
 BENCHES := powerup psrr tempco powerdown loop
 PYTHON ?= python3
 
-.PHONY: all tools test unit signoff gmid r1scan plots clean
+.PHONY: all tools test unit signoff gmid r1scan mismatch-terms plots clean
 
 all: tools
 	@for bench in $(BENCHES); do \
@@ -31,6 +31,9 @@ gmid: tools
 
 r1scan: tools
 	$(PYTHON) benches/r1scan.py
+
+mismatch-terms: tools
+	$(PYTHON) benches/mismatch_terms.py
 
 plots: tools
 	$(PYTHON) doc/plots.py

@@ -221,11 +221,44 @@ R1 scan (``make r1scan``, tempco at tt with the R1 legs scaled):
      - 1.1893 V
      - 209 ppm/C
 
-vref therefore moves by -0.34 V for each unit of ln(R1), about twice the
-0.17 V of the plan. A 1 % error of the bias current costs about 3.4 mV, which
-makes the bias pair and mirror the largest terms of the mismatch budget, and
-the res spread of the kit moves vref by +60 and -43 mV. The trim ladder of a
-later phase has to cover that.
+vref therefore moves by -0.34 V for each unit of ln(R1). The bias current
+moves by -1.84 % for R1 scaled by 1.01 (one-off operating point at tt), so
+dvref/dln(Ib) is about 0.18 V, close to the 0.17 V of the plan. The res spread
+of the kit moves vref by +60 and -43 mV, and the trim ladder of a later phase
+has to cover that.
+
+Mismatch budget (``make mismatch-terms``): each device in turn gets a 10 mV
+offset in series with its gate, the psrr bench at tt gives the change of
+vref_op_v, and the sensitivity times the Pelgrom sigma of that device, from
+the kit's mismatch coefficients (8.2 mV um for the NMOS and 12 mV um for the
+PMOS), gives its term. The terms below are grouped as in the plan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Plan budget
+     - Estimate at tt
+   * - bias current, M9 and M10 mirror and M7 and M8 pair
+     - 3.5 mV
+     - 3.8 mV (3.6 mV of it the PMOS mirror)
+   * - M13 and the divider M14 and M15
+     - 3.5 mV
+     - 2.2 mV
+   * - M12
+     - 1.5 mV
+     - 1.1 mV
+   * - M11, which sets the core current
+     - 2 mV
+     - 0.9 mV
+   * - total, root sum of squares
+     - 5.5 mV
+     - 4.6 mV
+
+The Monte Carlo row ``vref_sigma`` gives 4.9 mV at tt and 6.0 mV at ff_hot
+(30 samples each), in line with the estimate. The PMOS mirror of the bias
+is the term to enlarge first, but its gate area on vbp also sets the wake
+time (see the failures above).
 
 Supply step (a one-off transient at tt, not a committed bench): vdd stepped
 by 50 mV in 10 ns. vreg jumped 10 mV through the capacitance of M2, came back

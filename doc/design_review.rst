@@ -160,8 +160,10 @@ Plan review findings
      - The NMOS pair is built of stacked units of 80 um2 (160 um2 for M7,
        640 um2 for M8), the PMOS mirror of 100 um2 units (200 um2 a side),
        and I1 R1 is 149 mV. ``vref_sigma`` is met at the three corners. The
-       R1 scan (``make r1scan``) gives -3.4 mV for R1 scaled by 1.01, so
-       dvref/dln(Ib) is about 0.34 V, twice the plan's figure.
+       R1 scan (``make r1scan``) gives -3.4 mV for R1 scaled by 1.01, which
+       moves the bias current by -1.84 %, so dvref/dln(Ib) is about 0.18 V.
+       The term-by-term estimate (``make mismatch-terms``) is 4.6 mV at tt,
+       against the plan's 5.5 mV.
    * - DR10
      - The overdrive term that cancels the threshold slope scales with 1/R1,
        and R1 moves by about 15 % at the res corners while the transistor

@@ -80,12 +80,12 @@ python3 -m pip install numpy pytest
 make test
 ```
 
-`make test` runs the unit tests of the measurement scripts and then `signoff run signoff/mulvref.toml`, and is what CI runs. `make` runs the five main benches at tt and prints their figures. `make gmid` writes the gm/ID tables to build/gmid/ and prints the headroom estimate, `make r1scan` runs tempco at tt with R1 scaled by 0.85, 1.01 and 1.15, and `make plots` remakes the PNG plots in doc/ (it needs matplotlib).
+`make test` runs the unit tests of the measurement scripts and then `signoff run signoff/mulvref.toml`, and is what CI runs. `make` runs the five main benches at tt and prints their figures. `make gmid` writes the gm/ID tables to build/gmid/ and prints the headroom estimate, `make r1scan` runs tempco at tt with R1 scaled by 0.85, 1.01 and 1.15, `make mismatch-terms` gives the term-by-term mismatch budget at tt, and `make plots` remakes the PNG plots in doc/ (it needs matplotlib).
 
 | Folder | Holds |
 |---|---|
 | cells/ | one subcircuit a file, sizes explained beside the devices |
-| benches/ | one ngspice deck a bench, gmid/ for the gm/ID tables and the headroom estimate, and the R1 scan |
+| benches/ | one ngspice deck a bench, gmid/ for the gm/ID tables and the headroom estimate, the R1 scan and the mismatch terms |
 | signoff/ | the copy of the locked limits, the configuration and the pending list |
 | tests/ | unit tests, faults/ for planted faults, cases/ and fixtures/ |
 | doc/ | design review, design notes, plots and their script |
