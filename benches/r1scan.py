@@ -15,6 +15,20 @@ LEG = re.compile(r"^(xr1[abc] .* sky130_fd_pr__res_high_po w=\S+ l=)(\S+)", re.M
 SCALES = (0.85, 1.0, 1.01, 1.15)
 
 
+def scale_legs(text, scale):
+    scaled, count = LEG.subn(lambda match: f"{match.group(1)}{float(match.group(2)) * scale:.4g}", text)
+    if count != 3:
+        raise ValueError(f"expected three R1 legs, found {count}")
+    return scaled
+
+
+def parse_figure(output, name):
+    match = re.search(rf"\b{name}=([-+\d.eE]+)", output)
+    if not match:
+        raise ValueError(f"no {name} in the output")
+    return float(match.group(1))
+
+
 def copy_with_r1(scale):
     target = WORK / f"r1_{scale:g}"
     if target.exists():
@@ -22,20 +36,16 @@ def copy_with_r1(scale):
     for folder in ("cells", "benches", "signoff"):
         shutil.copytree(ROOT / folder, target / folder)
     cell = target / "cells" / "mulvref_ibias.sp"
-    text, count = LEG.subn(lambda match: f"{match.group(1)}{float(match.group(2)) * scale:.4g}", cell.read_text())
-    if count != 3:
-        raise SystemExit(f"expected three R1 legs in mulvref_ibias.sp, found {count}")
-    cell.write_text(text)
+    cell.write_text(scale_legs(cell.read_text(), scale))
     return target
 
 
 def figure(folder, bench, name):
     result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt"],
                             cwd=folder, capture_output=True, text=True)
-    match = re.search(rf"\b{name}=([-+\d.eE]+)", result.stdout)
-    if result.returncode != 0 or not match:
-        raise SystemExit(f"{bench} in {folder.name} gave no {name}:\n{result.stdout}{result.stderr}")
-    return float(match.group(1))
+    if result.returncode != 0:
+        raise SystemExit(f"{bench} failed in {folder.name}:\n{result.stdout}{result.stderr}")
+    return parse_figure(result.stdout, name)
 
 
 def main():
