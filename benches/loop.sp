@@ -28,7 +28,8 @@ iprobe2 0 vbnp dc 0 ac {loop2i}
 set num_threads=1
 op
 let vref_op_v = v(vref)
-print vref_op_v
+let idd_op_ua = -i(vsup)*1e6
+print vref_op_v idd_op_ua
 
 * LOOP 1, VOLTAGE THEN CURRENT INJECTION
 alterparam loop1v=1

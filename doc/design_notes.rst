@@ -109,6 +109,13 @@ lower bias current lowers VSG5. M2 runs in weak inversion there (ID/W of about
 and 3.0 V with nominal or low res is a crossing and has not been run on the
 transistors.
 
+We keep vset = vref and not the plan's fallback vset = vbn. With vset = vref
+the margin of M11 is ``vreg - top = VSG5 - VSG14``, a difference of two PMOS
+gate voltages, so it tracks over temperature and over the PMOS skew. With
+vset = vbn it would be ``vbn + VSG5 - 2 vref``, which mixes an NMOS gate
+voltage with two PMOS ones and moves at sf and fs. The fallback was not
+simulated.
+
 Currents at tt
 --------------
 

@@ -101,7 +101,7 @@ Plan review findings
      - psrr and loop start from a ``.nodeset`` near the operating point and
        print it. The project rows hold ``vref_op_v`` within 1.08 to 1.32 V and
        ``idd_op_ua`` at 2.8 uA or more, half its 5.7 uA at tt.
-     - ``psrr_op``, ``psrr_op_current`` and ``loop_op`` at every corner, and
+     - ``psrr_op``, ``psrr_op_current``, ``loop_op`` and ``loop_op_current`` at every corner, and
        likewise ``tempco_op`` for the drift sweep and ``mismatch_level``, which
        holds every mismatch sample inside 1.08 to 1.32 V. The model's own
        operating-point row comes with the model.
