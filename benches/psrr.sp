@@ -27,6 +27,5 @@ let vreg_db = db(v(xdut.vreg)/v(vdd))
 meas ac psrr_1k_db find rejection_db at=1k
 meas ac psrr_dc_db find rejection_db at=1
 meas ac vreg_1k_db find vreg_db at=1k
-meas ac psrr_peak_db max rejection_db
 .endc
 .end

@@ -20,7 +20,6 @@ dc temp -40 125 5
 meas dc vref_min_v min v(vref)
 meas dc vref_max_v max v(vref)
 meas dc vref_27_v find v(vref) at=27
-meas dc vreg_min_v min v(xdut.vreg)
 let tc_ppm = (vref_max_v - vref_min_v)/(vref_27_v*165)*1e6
 print tc_ppm
 .endc
