@@ -1,8 +1,8 @@
 CONFIG := signoff/mulvref.toml
-BENCHES := powerup psrr tempco powerdown loop
+BENCHES := powerup psrr tempco powerdown loop step
 PYTHON ?= python3
 
-.PHONY: all tools test unit signoff gmid r1scan mismatch-terms plots clean
+.PHONY: all tools test unit signoff gmid crossings r1scan mismatch-terms plots clean
 
 all: tools
 	@for bench in $(BENCHES); do \
@@ -28,6 +28,9 @@ signoff:
 gmid: tools
 	$(PYTHON) benches/gmid/tables.py
 	$(PYTHON) benches/gmid/headroom.py
+
+crossings: tools
+	$(PYTHON) benches/crossings.py
 
 r1scan: tools
 	$(PYTHON) benches/r1scan.py

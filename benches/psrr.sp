@@ -13,7 +13,7 @@ rpd pdin pd 1k
 xdut vdd 0 pd vref mulvref
 cload vref 0 2p
 
-.nodeset v(vref)=1.23 v(xdut.vreg)=2.67 v(xdut.vbn)=1.13 v(xdut.vbp)=1.43 v(xdut.ng)=2.2 v(xdut.nb)=0.85
+.nodeset v(vref)=1.22 v(xdut.vreg)=2.6 v(xdut.vbn)=1.0 v(xdut.vbp)=1.5 v(xdut.ng)=2.5 v(xdut.nb)=0.8
 .control
 set num_threads=1
 op
@@ -25,6 +25,7 @@ ac dec 20 1 10meg
 let rejection_db = db(v(vref)/v(vdd))
 let vreg_db = db(v(xdut.vreg)/v(vdd))
 meas ac psrr_1k_db find rejection_db at=1k
+meas ac psrr_100k_db find rejection_db at=100k
 meas ac psrr_dc_db find rejection_db at=1
 meas ac vreg_1k_db find vreg_db at=1k
 .endc

@@ -13,7 +13,7 @@ rpd pdin pd 1k
 xdut vdd 0 pd vref mulvref
 cload vref 0 2p
 
-.nodeset v(vref)=1.23 v(xdut.vreg)=2.67 v(xdut.vbn)=1.13 v(xdut.vbp)=1.43 v(xdut.ng)=2.2 v(xdut.nb)=0.85
+.nodeset v(vref)=1.22 v(xdut.vreg)=2.6 v(xdut.vbn)=1.0 v(xdut.vbp)=1.5 v(xdut.ng)=2.5 v(xdut.nb)=0.8
 .control
 set num_threads=1
 dc temp -40 125 5

@@ -1,8 +1,8 @@
 * mulvref
 .subckt mulvref vdd vss pd vref
-xprereg vdd vss vbn vref ng nb vreg vreg mulvref_prereg
-xibias vreg vss vbn vbp mulvref_ibias
-xcore vreg vss vbn vbp vref pd top mulvref_core
-xstartup vdd vss vbn vref pd top mulvref_startup
-xpdsw vdd vss pd ng nb vref vbn vbp vreg vref mulvref_pdsw
+xprereg vdd vss vbn top vset ng nb vreg vreg mulvref_prereg
+xibias vreg vss vbw vbn vbp mulvref_ibias
+xcore vreg vss vbp vref pd top mulvref_core
+xstartup vdd vss vbw vbn vreg vref pd mulvref_startup
+xpdsw vdd vss pd ng nb vset vbw vbn vbp vreg vref mulvref_pdsw
 .ends mulvref

@@ -1,5 +1,6 @@
 import csv
 import importlib.util
+import math
 import sys
 from pathlib import Path
 
@@ -12,81 +13,92 @@ spec = importlib.util.spec_from_file_location("gmid_headroom", FOLDER / "headroo
 headroom = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(headroom)
 
+SLOPE = 1.5
+BODY = 0.2
+SPECIFIC = 1e-7
 
-# SYNTHETIC TABLES
-def square_law_rows(process, threshold, gain_factor):
-    rows = []
+
+# SYNTHETIC WEAK-INVERSION TABLES
+def thermal(temp):
+    return 8.617e-5 * (temp + 273.15)
+
+
+def rows(device, threshold):
+    # ID = SPECIFIC x W / L x exp((VGS - Vth - BODY VSB) / (n kT/q)), W 10 um as in the tables
+    result = []
     for temp in (-40.0, 27.0, 125.0):
-        for vgs in np.linspace(0.0, 2.5, 501):
-            current = gain_factor * max(vgs - threshold, 0.0) ** 2 + 1e-15 * (1 + vgs)
-            rows.append({"process": process, "temp": temp, "L": 8.0, "vsb": 0.0, "vgs": vgs,
-                         "id": current, "gm": 0, "gds": 0, "id_w": current / 10, "gm_id": 0})
-    return rows
-
-
-def write(folder, device, process, threshold, gain_factor):
-    path = folder / f"{device}_{process}.csv"
-    rows = square_law_rows(process, threshold, gain_factor)
-    with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-        writer.writeheader()
-        writer.writerows(rows)
+        for length in (0.5, 2.0, 4.0, 20.0):
+            for vsb in (0.0, 0.5):
+                for vgs in np.linspace(0.0, 2.5, 501):
+                    shift = BODY * vsb if device == headroom.NMOS else 0.0
+                    current = SPECIFIC * 10 / length * math.exp((vgs - threshold - shift) / (SLOPE * thermal(temp)))
+                    result.append({"process": "tt", "temp": temp, "L": length, "vsb": vsb, "vgs": vgs,
+                                   "id": current, "gm": 0, "gds": 0, "id_w": current / 10, "gm_id": 0})
+    return result
 
 
 @pytest.fixture
 def tables(tmp_path, monkeypatch):
-    monkeypatch.setattr(headroom, "load", lambda device, process: list(
-        csv.DictReader((tmp_path / f"{device}_{process}.csv").open())))
-    return tmp_path
+    for device, threshold in ((headroom.NMOS, 0.7), (headroom.PMOS, 1.0)):
+        with (tmp_path / f"{device}_tt.csv").open("w", newline="") as handle:
+            records = rows(device, threshold)
+            writer = csv.DictWriter(handle, fieldnames=list(records[0]))
+            writer.writeheader()
+            writer.writerows(records)
+    monkeypatch.setattr(headroom, "BUILD", tmp_path)
+    return headroom.Tables("tt")
 
 
-def expected_vgs(threshold, gain_factor, density, temp):
-    scale = ((temp + 273.15) / 300.15) ** headroom.BIAS_EXPONENT
-    return threshold + np.sqrt(density * scale * 10 / gain_factor)
+def gate(threshold, length, density, temp):
+    return threshold + SLOPE * thermal(temp) * math.log(density / (SPECIFIC / length))
 
 
 # KNOWN ANSWER
-def test_sum_and_half(tables):
-    write(tables, headroom.NMOS, "tt", 0.70, 2e-5)
-    write(tables, headroom.PMOS, "tt", 1.00, 1e-5)
-    figures = headroom.estimate("tt", 27.0, 3.3)
-    vgs13 = expected_vgs(0.70, 2e-5, headroom.M13[2], 27.0)
-    vsg12 = expected_vgs(1.00, 1e-5, headroom.M12[2], 27.0)
-    vsg5 = expected_vgs(1.00, 1e-5, headroom.M5[2], 27.0)
-    assert figures["top"] == pytest.approx(vgs13 + vsg12, abs=2e-3)
-    assert figures["vref"] == pytest.approx((vgs13 + vsg12) / 2, abs=1e-3)
-    assert figures["vreg"] == pytest.approx((vgs13 + vsg12) / 2 + vsg5, abs=2e-3)
-    assert figures["under_vdd"] == pytest.approx(3.3 - figures["vreg"], abs=1e-9)
+def test_weak_inversion_bias_current(tables):
+    # VGS7 - VGS8 = n kT/q ln 8 - BODY I R1 = I R1
+    expected = SLOPE * thermal(27.0) * math.log(8) / (headroom.R1 * (1 + BODY))
+    assert headroom.bias_current(tables, 27.0, "nominal") == pytest.approx(expected, rel=2e-3)
 
 
-def test_types_not_swapped(tables):
-    write(tables, headroom.NMOS, "tt", 0.70, 2e-5)
-    write(tables, headroom.PMOS, "tt", 1.00, 1e-5)
-    low = headroom.estimate("tt", 27.0, 3.3)
-    write(tables, headroom.PMOS, "tt", 1.20, 1e-5)
-    high = headroom.estimate("tt", 27.0, 3.3)
-    # A PMOS threshold 0.2 V higher lifts top by 0.2 V and vreg by 0.3 V.
-    assert high["top"] - low["top"] == pytest.approx(0.2, abs=2e-3)
-    assert high["vreg"] - low["vreg"] == pytest.approx(0.3, abs=3e-3)
+def test_current_goes_as_one_over_r1(tables):
+    low = headroom.bias_current(tables, 27.0, "low")
+    high = headroom.bias_current(tables, 27.0, "high")
+    assert high / low == pytest.approx(headroom.RES_FACTOR["low"] / headroom.RES_FACTOR["high"], rel=3e-3)
 
 
-def test_current_rises_with_temperature(tables):
-    write(tables, headroom.NMOS, "tt", 0.70, 2e-5)
-    write(tables, headroom.PMOS, "tt", 1.00, 1e-5)
-    cold = headroom.estimate("tt", -40.0, 3.3)
-    hot = headroom.estimate("tt", 125.0, 3.3)
-    assert hot["top"] > cold["top"]
+def test_nodes(tables):
+    figures = headroom.nodes(tables, 27.0, 3.0, "nominal")
+    unit = figures["ib"]
+    core = headroom.CORE_UNITS * unit
+    top = gate(0.7, headroom.M13[1], core / headroom.M13[2], 27.0) + gate(1.0, headroom.M12[1], core / headroom.M12[2], 27.0)
+    # Equal lengths and a density ratio of 16 leave n kT/q ln 16 between M5 and M5r.
+    delta = SLOPE * thermal(27.0) * math.log(16)
+    assert figures["top"] == pytest.approx(top, abs=2e-3)
+    assert figures["vref"] == pytest.approx(top / 2, abs=1e-3)
+    assert figures["delta"] == pytest.approx(delta, abs=2e-3)
+    assert figures["under_vdd"] == pytest.approx(3.0 - top - delta, abs=3e-3)
+
+
+def test_delta_grows_with_temperature(tables):
+    cold = headroom.nodes(tables, -40.0, 3.0, "nominal")["delta"]
+    hot = headroom.nodes(tables, 125.0, 3.0, "nominal")["delta"]
+    assert hot / cold == pytest.approx(398.15 / 233.15, rel=5e-3)
 
 
 # BAD INPUT
 def test_missing_table_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(headroom, "BUILD", tmp_path)
     with pytest.raises(SystemExit, match="missing"):
-        headroom.load(headroom.NMOS, "tt")
+        headroom.Tables("tt")
 
 
-def test_density_off_the_sweep_fails(tables):
-    write(tables, headroom.NMOS, "tt", 0.70, 1e-12)
-    write(tables, headroom.PMOS, "tt", 1.00, 1e-5)
+def test_length_not_swept_fails(tables, monkeypatch):
+    monkeypatch.setattr(headroom, "M13", (headroom.NMOS, 8.0, 1.3))
+    with pytest.raises(SystemExit, match="no sweep"):
+        headroom.nodes(tables, 27.0, 3.0, "nominal")
+
+
+def test_density_off_the_sweep_fails(tables, monkeypatch):
+    monkeypatch.setattr(headroom, "M12", (headroom.PMOS, 0.5, 1e12))
     with pytest.raises(SystemExit, match="off the sweep"):
-        headroom.estimate("tt", 27.0, 3.3)
+        headroom.nodes(tables, 27.0, 3.0, "nominal")

@@ -28,7 +28,7 @@ set wr_vecnames
 set appendwrite
 
 * SWEEP AXES
-set lengths = ( 0.5 1 2 4 8 )
+set lengths = ( 0.5 1 2 4 8 20 )
 set temps = ( -40 27 125 )
 set vsbs = ( 0 0.5 1.0 1.5 )
 

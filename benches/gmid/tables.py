@@ -14,9 +14,9 @@ DECK = Path(__file__).with_name("gmid.sp")
 BUILD = ROOT / "build" / "gmid"
 
 # SWEEP AXES
-PROCESSES = ("tt", "ss", "ff")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (-40.0, 27.0, 125.0)
-LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
+LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0, 20.0)
 DEVICES = {
     "sky130_fd_pr__nfet_g5v0d10v5": {"polarity": 1, "vsbs": (0.0, 0.5, 1.0, 1.5)},
     "sky130_fd_pr__pfet_g5v0d10v5": {"polarity": -1, "vsbs": (0.0,)},
@@ -24,7 +24,7 @@ DEVICES = {
 WIDTH = 10.0
 VGS_STOP = 2.5
 VGS_STEP = 0.005
-JOBS = 3
+JOBS = 5
 
 # MEASUREMENT POINTS
 GM_ID_TARGETS = (5.0, 10.0, 15.0, 20.0)

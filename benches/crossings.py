@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+import csv
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "benches/crossings.toml"
+VALUES = ROOT / "build" / "signoff" / "mulvref-crossings" / "spec" / "values.csv"
+TABLE = ROOT / "build" / "crossings" / "table.rst"
+
+# COLUMNS, ROW NAME AND HEADING
+COLUMNS = (
+    ("vref_corners", "vref V"),
+    ("tc", "drift ppm/C"),
+    ("psrr_1k", "PSRR 1 kHz dB"),
+    ("psrr_100k", "PSRR 100 kHz dB"),
+    ("m2_headroom", "vdd - vreg V"),
+    ("m11_headroom", "vreg - top V"),
+    ("shunt_share", "M4 share"),
+    ("pm", "PM deg"),
+    ("gain_margin", "GM dB"),
+    ("open_drift", "open drift mV"),
+    ("wake", "wake us"),
+    ("startup", "start 1 us ramp V"),
+    ("startup_slow", "start 1 ms ramp V"),
+    ("brownout", "brown-out V"),
+    ("step_deviation", "step mV"),
+    ("idd_pd", "pd nA"),
+)
+
+
+def read_values(path):
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing; the crossings run wrote no figures")
+    table = {}
+    order = []
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise SystemExit(f"{path} lacks the columns row, where and value")
+        for record in reader:
+            row, where = record["row"], record["where"]
+            if " sigma of " in where or " sample " in where:
+                continue
+            corner, _, condition = where.partition(" ")
+            if row == "startup" and condition == "ramp=0.001":
+                row = "startup_slow"
+            elif condition:
+                continue
+            try:
+                value = float(record["value"])
+            except ValueError:
+                raise SystemExit(f"{path}: {row} at {where} is not a number: {record['value']!r}") from None
+            if corner not in table:
+                table[corner] = {}
+                order.append(corner)
+            table[corner][row] = value
+    if not order:
+        raise SystemExit(f"{path} holds no figures")
+    return order, table
+
+
+def render(order, table):
+    header = ["corner"] + [heading for _, heading in COLUMNS]
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + [[corner] + [cell(table[corner].get(row)) for row, _ in COLUMNS] for corner in order]:
+        lines.append("   * - " + cells[0])
+        lines.extend("     - " + text for text in cells[1:])
+    return "\n".join(lines) + "\n"
+
+
+def cell(value):
+    return "-" if value is None else f"{value:.4g}"
+
+
+def main():
+    result = subprocess.run(["signoff", "run", CONFIG, "--only", "spec"], cwd=ROOT,
+                            capture_output=True, text=True)
+    print(result.stdout, end="")
+    if result.returncode not in (0, 1):
+        print(result.stderr, end="", file=sys.stderr)
+        raise SystemExit(f"signoff could not run {CONFIG}")
+    order, table = read_values(VALUES)
+    TABLE.parent.mkdir(parents=True, exist_ok=True)
+    TABLE.write_text(render(order, table))
+    print(TABLE.read_text(), end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
