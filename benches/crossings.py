@@ -17,7 +17,6 @@ COLUMNS = (
     ("psrr_100k", "PSRR 100 kHz dB"),
     ("m2_headroom", "vdd - vreg V"),
     ("m11_headroom", "vreg - top V"),
-    ("shunt_share", "M4 share"),
     ("pm", "PM deg"),
     ("gain_margin", "GM dB"),
     ("open_drift", "open drift mV"),
@@ -46,7 +45,7 @@ def read_values(path):
             corner, _, condition = where.partition(" ")
             if row == "startup" and condition == "ramp=0.001":
                 row = "startup_slow"
-            elif condition:
+            elif condition not in ("", "ramp=1e-06"):
                 continue
             try:
                 value = float(record["value"])

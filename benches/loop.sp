@@ -40,6 +40,9 @@ cloado vrefo 0 2p
 lhold vrego vreglo 1e9
 chold vreglo 0 1
 
+* The opened copy amplifies any error of its operating point by the open-loop
+* gain, so the tolerances are tight enough to place nb within a few uV.
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15
 .nodeset v(vref)=1.2 v(vreg)=2.6 v(vregl)=2.6 v(vbn)=1.17 v(vbp)=1.4 v(ng)=2.4 v(nb)=0.85 v(top)=2.4 v(vset)=1.4
 .nodeset v(vrefo)=1.2 v(vrego)=2.6 v(vreglo)=2.6 v(vbno)=1.17 v(vbpo)=1.4 v(ngo)=2.4 v(nbo)=0.85 v(topo)=2.4 v(vseto)=1.4
 .control
@@ -92,10 +95,10 @@ meas ac loop2_peak_db max t2db
 * OPENED COPY HOLDS ITS OPERATING POINT
 alterparam loop2i=0
 reset
-tran 0.1u 200u
+tran 0.1u 250u
 meas tran open_start find v(vrego) at=0
-meas tran open_high max v(vrego) from=0 to=200u
-meas tran open_low min v(vrego) from=0 to=200u
+meas tran open_high max v(vrego) from=0 to=250u
+meas tran open_low min v(vrego) from=0 to=250u
 let vreg_open_v = open_start
 let open_drift_mv = max(open_high - open_start, open_start - open_low)*1e3
 print vreg_open_v open_drift_mv

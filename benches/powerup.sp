@@ -20,7 +20,7 @@ cload vref 0 2p
 .tran 0.1u {tdip+1m+100u} 0 0.5u
 .control
 set num_threads=1
-save v(vref) v(vdd) v(xdut.vreg) v(xdut.top) v(xdut.vbn) i(vsup)
+save v(vref) v(vdd) v(xdut.vreg) v(xdut.top) v(xdut.vbn) v(xdut.xstartup.sx) i(vsup)
 run
 
 * AFTER THE RAMP
@@ -32,6 +32,7 @@ meas tran vref_v find v(vref) at=t_settled
 meas tran vreg_v find v(xdut.vreg) at=t_settled
 meas tran top_v find v(xdut.top) at=t_settled
 meas tran vdd_v find v(vdd) at=t_settled
+meas tran sx_v find v(xdut.xstartup.sx) at=t_settled
 meas tran idd_a avg i(vsup) from=t_idd to=t_settled
 let idd_ua = -idd_a*1e6
 let headroom_v = vdd_v - vreg_v

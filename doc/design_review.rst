@@ -13,14 +13,17 @@ operation, at limits and mode changes, and against the budgets. Each finding
 was checked against the kit's model cards or the signoff manual, and the plan
 was fixed. We keep each finding here with the run that now covers it.
 
-Runs named below are those of ``signoff run`` in CI at three corners:
+Runs named below are those of ``signoff run signoff/mulvref.toml`` in CI at
+five corners:
 
 - tt, at 3.3 V and 27 C
 - ss_cold, at ss, 3.0 V and -40 C with high res and cap
 - ff_hot, at ff, 3.6 V and 125 C with low res and cap
+- ss_hot_low_res, at ss, 3.0 V and 125 C with low res and cap
+- ff_hot_high_res, at ff, 3.0 V and 125 C with high res and cap
 
-The crossings are run once outside CI before the corners count as closed.
-None of them has been run yet.
+The crossings of the ranges are run outside CI by ``make crossings``, and
+doc/design_notes.rst keeps their table.
 
 Plan review findings
 --------------------
@@ -236,42 +239,147 @@ Nothing was simulated at that reading.
        corner, with ``pd_vreg`` and ``pd_vref`` on the clamped ports.
      - Fixed.
 
-Change of the core since the review
------------------------------------
+Review of the first cut
+-----------------------
 
-The review read the paper's core, the NMOS VGS of M13 weighted by a diode
-divider, less the VSG of M12. That core does not carry over to this kit. The
-PMOS threshold here is about 1.03 V in magnitude, above the NMOS threshold of
-about 0.77 V. A PMOS lower diode biased at the NMOS gate voltage therefore
-runs in weak inversion, and its current, and with it the weight of the
-divider, grows exponentially with temperature. A first run of that core
-drifted by about +5 mV/K on average. With a bias current that rises about as T to the
-power 1.2, the weighted sums in which the thresholds cancel reach zero drift
-only near 1.0 V in the NMOS form or 1.4 V in the PMOS form, and neither is
-1.2 V.
+The first cut met every row at tt, ss_cold and ff_hot. A reader who had no
+part in it read the cells, benches and notes, and the crossings were run on
+the schematic. Four findings followed, numbered on from the plan review. The
+second arrangement (doc/design_notes.rst) is the fix of all four.
 
-The core now stacks two diodes. M13, an NMOS diode, and M12, a PMOS diode,
-sit in series below the top node, each near its own zero-TC current density,
-so top is the sum of the two gate voltages. Two equal PMOS diodes, M15 over
-M14, each in its own well, halve top, so vref is half of top.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 27 26
 
-The change touches several findings, and we note where:
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - DR12
+     - vreg was vref + VSG5 with M5 in strong inversion, and the core's top
+       node sits at twice vref. At 3.0 V vdd - vreg fell to 0.090 V at tt
+       and 125 C and to 0.064 V at ss, 125 C and low res, and PSRR at 1 kHz
+       fell to -54 and -12 dB.
+     - Blocker at the crossings
+     - The set point follows top through M5r, a PMOS diode from top, so
+       vreg = top + VSG5 - VSG5r. M5 (L 1 um) and M5r (L 0.5 um) differ in
+       length, which keeps the difference flat over temperature.
+     - ``m2_headroom`` and ``m11_headroom`` (each at least 0.15 V) and
+       ``psrr_1k`` at five corners, and the crossings. Fixed: vdd - vreg is
+       at least 0.19 V and vreg - top at least 0.15 V at the five corners,
+       and PSRR at 1 kHz is -80 dB or better at every crossing.
+   * - DR13
+     - The bias current went as 1/(mu Cox R1^2), and vref moves 0.18 V for
+       each unit of ln(Ib), so crossed process and res corners put vref at
+       1.120 to 1.382 V.
+     - Major
+     - The beta multiplier runs in weak inversion, so Ib goes as 1/R1 and
+       not with mu Cox. The core was sized again for the new drift of Ib.
+     - ``vref_corners``, ``tc`` and the operating-point rows at five
+       corners, and the crossings. Fixed: 1.108 to 1.294 V at the five
+       corners and at every crossing.
+   * - DR14
+     - The loop probe sat in the vfb wire, which left the positive loop
+       through the core and vset closed, so the opened circuit ran away and
+       the margins read there meant nothing.
+     - Major, verification
+     - The probe sits in the vreg wire between M2 and M4 and every load of
+       vreg, M5's source among them, which every loop of the pre-regulator
+       passes. A second copy with all these loops opened by 1 GH and 1 F
+       holds its operating point in a 250 us transient.
+     - ``pm``, ``gain_margin``, ``open_drift`` (at most 5 mV) at five
+       corners, and the step bench. Fixed.
+   * - DR15
+     - The start-up pull-up took its gates from top, and their capacitance
+       to the vdd well was the largest supply path above 100 Hz.
+     - Major for the extracted margin
+     - The pull-up is gated by vreg. No gate on top, mid or vref has its
+       channel or well at vdd.
+     - ``psrr_100k`` (at most -50 dB) at five corners. Fixed: -80 dB or
+       better at 100 kHz on the schematic.
 
-- The fix of DR1 still holds, since M13 has its source at vss and each PMOS
-  of the core has its well at its own source.
-- The top node now sits at twice vref, near 2.4 V, which is above the plan's
-  2.2 V at tt. ``m2_headroom`` and ``m11_headroom`` judge the margin on
-  either side of vreg at every corner.
-- By the card shifts alone, vref now moves by half the sum of the two
-  threshold shifts. The skews move the two types in opposite directions, so
-  this is a hand estimate of about 18 mV at sf and fs (DR7). The crossings
-  that would check it have not been run.
-- The zero-TC densities are set by the bias current and so by R1. The R1
-  scan of DR9 and DR10 shows vref moving by -0.34 V for each unit of ln(R1).
-- The plan's model takes the equations of section 2.2 of the paper, whose
-  core terms are those of the weighted core. It needs the terms of this core
-  before it is built.
+Review of the second arrangement
+--------------------------------
 
-This change has not been reviewed by anyone who had no part in making it.
-Until it is, the findings above that concern the core rest on the earlier
-core and on the reasoning in this section.
+The second arrangement changes the core's sizes, the bias, the set point, the
+start-up and the loop bench. A reader who had no part in it got only the
+specification and the written plan, worked cases through it by hand and
+reported the findings below. The plan was written before the transistor
+runs, and some choices changed while they ran (the start-up, the length of
+M5 and M5r, the divider, Cc, and where the loop is opened). The reader saw
+the plan only, so those changes have had no independent reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 27 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Covered by, status
+   * - R4
+     - M8's source sits on R1 with its body at vss. With that body effect
+       left out, I1 R1 would be 50 to 62 mV and Ib 0.33 to 0.41 uA, not
+       0.54 uA, and vref would fall 50 to 94 mV.
+     - Blocker as read
+     - The gm/ID estimate solves the pair with M8's VSB from the tables'
+       VSB axis, which the plan did not say. The transistors give 0.55 uA
+       at tt, as the estimate does.
+     - ``vref_tt`` and ``vref_corners``. No change needed.
+   * - R5
+     - At 3.6 V the pull-up gated by vreg keeps some overdrive, so only the
+       sense M35 holds sx low, and a stronger pull-up would leave the
+       injectors half on in a released but wrong state.
+     - Major
+     - The pull-up is three W 0.42 um, L 20 um devices in series and M35 a
+       W 0.42 um, L 20 um device on vbn. powerup prints sx once settled.
+     - ``startup_released``, sx at most 0.2 V, at five corners and the
+       crossings. Met: at most 5 mV, at ff_hot.
+   * - R6
+     - M2 is not in weak inversion, and 0.15 V across it is near its knee,
+       so ``m2_headroom`` can pass while M2 has lost most of its output
+       resistance.
+     - Minor
+     - The claim of weak inversion is dropped. A row on the drain voltage
+       less vdsat needs a device vector, which the extracted block
+       renumbers (DR4), so the rows stay as they are and ``psrr_1k`` judges
+       the effect directly.
+     - ``psrr_1k``: -81 dB at ss_hot_low_res, the case with the least
+       headroom.
+   * - R7
+     - The estimate left ``m11_headroom`` 5 mV short at ss_cold.
+     - Minor
+     - The transistors give 0.153 V there. The row stays at 0.15 V.
+     - ``m11_headroom``. Met with 3 mV to spare, the tightest project row.
+   * - R8
+     - The mismatch budget left out a square root of two on M9 and M10,
+       the share of M11 that M5r takes, and M5s and the M16 feed, and
+       comes to 6.9 mV rather than 6.4 mV.
+     - Minor
+     - The budget is taken again term by term on the transistors
+       (``make mismatch-terms``).
+     - ``vref_sigma`` at five corners, 7.1 to 8.4 mV against 12 mV.
+   * - R9
+     - With M4's gate held, vreg sees only output conductances, so a
+       transient of that circuit measures how exactly the gate is held,
+       and the bias loop is measured with the follower closed.
+     - Minor
+     - The loop is opened in the vreg wire, where all loops pass, and the
+       opened copy runs with tolerances that place its operating point
+       within a few uV.
+     - ``open_drift`` at five corners and the crossings.
+   * - R10
+     - The level of pd was stated nowhere. From 1.8 V logic M31 stays on
+       and draws about 1.3 uA in power-down.
+     - Minor
+     - pd is a vdd-level input, as the port table says. A 1.8 V controller
+       needs a level shifter.
+     - powerdown drives pd to vdd through 1 kohm.
+   * - R11
+     - A 100 mV step down from 3.0 V leaves the supply range.
+     - Minor
+     - The step goes from 3.0 V up and from 3.6 V down, away from the
+       nearer end of the range, and back.
+     - ``step_deviation`` and ``step_settle`` at five corners.

@@ -27,7 +27,7 @@ def rows(device, threshold):
     # ID = SPECIFIC x W / L x exp((VGS - Vth - BODY VSB) / (n kT/q)), W 10 um as in the tables
     result = []
     for temp in (-40.0, 27.0, 125.0):
-        for length in (0.5, 2.0, 4.0, 20.0):
+        for length in (0.5, 1.0, 2.0, 4.0, 20.0):
             for vsb in (0.0, 0.5):
                 for vgs in np.linspace(0.0, 2.5, 501):
                     shift = BODY * vsb if device == headroom.NMOS else 0.0
@@ -71,8 +71,10 @@ def test_nodes(tables):
     unit = figures["ib"]
     core = headroom.CORE_UNITS * unit
     top = gate(0.7, headroom.M13[1], core / headroom.M13[2], 27.0) + gate(1.0, headroom.M12[1], core / headroom.M12[2], 27.0)
-    # Equal lengths and a density ratio of 16 leave n kT/q ln 16 between M5 and M5r.
-    delta = SLOPE * thermal(27.0) * math.log(16)
+    # With one threshold for every length, M5 and M5r differ by n kT/q ln of their ratio of ID L / W.
+    _, length5, width5, units5 = headroom.M5
+    _, length5r, width5r, units5r = headroom.M5R
+    delta = SLOPE * thermal(27.0) * math.log((units5 * length5 / width5) / (units5r * length5r / width5r))
     assert figures["top"] == pytest.approx(top, abs=2e-3)
     assert figures["vref"] == pytest.approx(top / 2, abs=1e-3)
     assert figures["delta"] == pytest.approx(delta, abs=2e-3)

@@ -17,11 +17,11 @@ PAIR_LENGTH = 4.0
 PAIR_DIODE_WIDTH = 32.0     # M7
 PAIR_SOURCE_WIDTH = 256.0   # M8, eight times M7
 R1 = 149.8e3                # two legs of res_high_po at tt and 27 C
-CORE_UNITS = 2.4            # M13 and M12
+CORE_UNITS = 2.3            # M13 and M12, after M5r and the divider
 M13 = (NMOS, 20.0, 1.3)
-M12 = (PMOS, 0.5, 3.4)
-M5 = (PMOS, 2.0, 2.7, 1.0)
-M5R = (PMOS, 2.0, 21.6, 0.5)
+M12 = (PMOS, 0.5, 4.4)
+M5 = (PMOS, 1.0, 1.2, 1.0)
+M5R = (PMOS, 0.5, 3.0, 0.5)
 
 # RES CORNERS AND DRIFT OF RES_HIGH_PO
 RES_FACTOR = {"low": 0.852, "nominal": 1.0, "high": 1.138}
