@@ -2,7 +2,7 @@ CONFIG := signoff/mulvref.toml
 BENCHES := powerup psrr tempco powerdown loop step
 PYTHON ?= python3
 
-.PHONY: all tools test unit signoff gmid crossings r1scan mismatch-terms plots clean
+.PHONY: all tools test unit layout signoff gmid crossings r1scan mismatch-terms plots clean
 
 all: tools
 	@for bench in $(BENCHES); do \
@@ -15,15 +15,22 @@ tools:
 	@for tool in ngspice signoff $(PYTHON); do \
 		command -v $$tool >/dev/null || { echo "$$tool is not on PATH"; exit 1; }; \
 	done
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || { echo "$(PYTHON) lacks numpy or pytest"; exit 1; }
+	@$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null || { echo "$(PYTHON) lacks numpy, pytest or gdstk"; exit 1; }
 
-test: tools unit signoff
+test: tools unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
+layout: tools
+	$(PYTHON) layout/mulvref_core.py
+	$(PYTHON) layout/mulvref_prereg.py
+
 signoff:
-	signoff run $(CONFIG)
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || exit 1; \
+	done
 
 gmid: tools
 	$(PYTHON) benches/gmid/tables.py

@@ -18,7 +18,4 @@ xm14 vss vss vref vref sky130_fd_pr__pfet_g5v0d10v5 w=1 l=14 ad=0.5 as=0.5 pd=3 
 xm17 top pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xm18 mid pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
-* WIRE LOAD ESTIMATE
-cw_top top vss 15f
-cw_mid mid vss 10f
 .ends mulvref_core

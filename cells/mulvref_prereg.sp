@@ -28,9 +28,4 @@ xm6b nb vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=
 xm4 vreg nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9 $ short shunt for gm4
 xcc nb vreg sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ Miller capacitor, about 60 fF, top plate on nb; larger values put the crossover on a doublet near 1 MHz
 
-* WIRE LOAD ESTIMATE
-cw_ng ng vss 20f
-cw_nb nb vss 10f
-cw_vset vset vss 10f
-cw_vreg vreg vss 40f
 .ends mulvref_prereg

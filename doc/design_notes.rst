@@ -2,9 +2,9 @@ Design notes
 ============
 
 mulvref makes vref from the sum of one NMOS and one PMOS gate voltage, halved.
-The core runs from vreg, a rail that a super source follower holds against
-vdd, and both the core and the follower take their currents from a
-self-biased beta multiplier. These notes keep the sizing figures, the design
+The core runs from vreg, a rail that a super source follower holds a little
+above the core's top node, and both the core and the follower take their
+currents from a self-biased beta multiplier in weak inversion. These notes keep the sizing figures, the design
 failures met on the way, each with its cause and fix, and the checks that are
 still open. Every figure names the run that made it. Unless a note says
 otherwise, figures are from the schematic netlists in cells/.
@@ -13,7 +13,8 @@ Device figures
 --------------
 
 The gm/ID tables are made by ``make gmid`` (benches/gmid/tables.py, device
-W 10 um, ``|VDS|`` 1 V, wells at the source). The threshold below is the
+W 10 um, ``|VDS|`` 1 V, wells at the source, L 0.5 to 20 um, tt, ss, ff, sf
+and fs at -40, 27 and 125 C). The threshold below is the
 constant-current one, ``|VGS|`` at 0.1 uA times W/L.
 
 .. list-table::
@@ -36,101 +37,660 @@ The NMOS threshold rises by about 0.39 V with its source 1.2 V above the
 substrate (fit to the VSB axis of the tables). The PMOS threshold is about
 0.3 V above the NMOS one, which decides the core (see the first failure below).
 
-Headroom
---------
+Second arrangement
+------------------
 
-The plan's headroom estimates came from the cards' threshold figures. We
-replace them with ``benches/gmid/headroom.py``, which takes the gate voltages
-of M13, M12 and M5 from the gm/ID tables at their tt current densities and
-scales every current as T to the power 1.2, the drift of the bias current in
-the transistor runs. It leaves out the res corner. ``vreg - top`` is what M11
-has, and ``vdd - vreg`` is what M2 has.
+The first cut set vreg = vref + VSG5 and took its bias from a beta multiplier
+in strong inversion. Both failed where process, res and temperature shifts
+add at 3.0 V (DR12 and DR13 in doc/design_review.rst). The second arrangement
+keeps the blocks and changes four things.
 
-.. list-table:: Estimate from the gm/ID tables (``make gmid``)
-   :header-rows: 1
+- The set point follows the core's top node. M5r, a PMOS diode with source
+  and well at top, carries one vbn unit from M5s, so vset = top - VSG5r and
+  vreg = top + VSG5 - VSG5r. M5 is at L 1 um and M5r at L 0.5 um, whose
+  threshold is about 0.1 V lower, so the difference is set mostly by the
+  lengths and only partly by the density ratio (about 2.2), and it moves less
+  with temperature than kT/q would.
+- The beta multiplier's 1:8 pair (W 16 um, L 4 um units) runs in weak
+  inversion, so I1 R1 is about n kT/q ln 8 less M8's body effect, Ib goes as
+  1/R1 and no longer with mu Cox. R1 is 150 kohm in two legs. The long mirrors
+  take vbn from a separate L 20 um diode, M16, fed from vbp.
+- The core was sized again for the new drift of Ib, about T to the 0.8. M12 is
+  short (L 0.5 um) for its lower threshold, M13 is W 1.3 um and L 20 um, and the
+  divider M14 and M15 is at L 14 um.
+- The start-up injects into vbn and into the pair's gate vbw (a new port of
+  mulvref_ibias), lifts vref, and has its pull-up gated by vreg, not top.
 
-   * - Case
-     - vref
-     - top
-     - vreg
-     - vreg - top
-     - vdd - vreg
-   * - tt, 27 C, 3.3 V
-     - 1.23 V
-     - 2.46 V
-     - 2.86 V
-     - 0.40 V
-     - 0.44 V
-   * - ss, -40 C, 3.0 V
-     - 1.27 V
-     - 2.55 V
-     - 2.90 V
-     - 0.36 V
-     - 0.10 V
-   * - ff, 125 C, 3.0 V
-     - 1.19 V
-     - 2.38 V
-     - 2.85 V
-     - 0.47 V
-     - 0.15 V
+Headroom and spread from the gm/ID tables
+-----------------------------------------
 
-.. list-table:: Transistors, powerup bench through ``signoff sim`` at each corner
+``benches/gmid/headroom.py`` (run by ``make gmid``) solves the pair for Ib with
+R1 at its corner and temperature and M8's VSB taken from the tables, scales
+every other current with Ib, and takes the gate voltages of M13, M12, M5 and
+M5r from the tables. The table below puts it beside the transistors (powerup
+and psrr through ``signoff run``).
+
+.. list-table::
    :header-rows: 1
 
    * - Corner
-     - vref
-     - top
-     - vreg
-     - vreg - top
-     - vdd - vreg
+     - vref, tables
+     - vref, transistors
+     - vreg - top, tables
+     - vreg - top, transistors
+     - vdd - vreg, tables
+     - vdd - vreg, transistors
    * - tt
-     - 1.233 V
-     - 2.465 V
-     - 2.804 V
-     - 0.339 V
-     - 0.496 V
+     - 1.202 V
+     - 1.204 V
+     - 0.233 V
+     - 0.188 V
+     - 0.664 V
+     - 0.704 V
    * - ss_cold
-     - 1.250 V
-     - 2.501 V
-     - 2.757 V
-     - 0.256 V
-     - 0.243 V
+     - 1.233 V
+     - 1.240 V
+     - 0.196 V
+     - 0.153 V
+     - 0.338 V
+     - 0.366 V
    * - ff_hot
-     - 1.264 V
-     - 2.531 V
-     - 3.027 V
-     - 0.496 V
-     - 0.573 V
+     - 1.201 V
+     - 1.185 V
+     - 0.285 V
+     - 0.232 V
+     - 0.912 V
+     - 0.997 V
+   * - ss_hot_low_res
+     - 1.281 V
+     - 1.294 V
+     - 0.268 V
+     - 0.218 V
+     - 0.171 V
+     - 0.194 V
+   * - ff_hot_high_res
+     - 1.119 V
+     - 1.108 V
+     - 0.276 V
+     - 0.223 V
+     - 0.485 V
+     - 0.560 V
 
-The estimate puts only 0.10 V across M2 at ss, -40 C and 3.0 V with nominal
-res, against 0.24 V in the transistor run at ss_cold with high res, where the
-lower bias current lowers VSG5. M2 runs in weak inversion there (ID/W of about
-0.04 uA/um), so it stays saturated down to about 0.1 V. The case of ss, -40 C
-and 3.0 V with nominal or low res is a crossing and has not been run on the
-transistors.
+Over the 45 cases of five process corners, three res values and three
+temperatures at 3.0 V, the tables give vref 1.119 to 1.281 V, vreg - top
+0.196 to 0.285 V and vdd - vreg at least 0.171 V (ss, 125 C, low res). They
+also give dvref/dln(Ib) = 0.20 V and dln(Ib)/dln(R1) = -0.98, against -1.84 in
+the first cut, so the res corners now move vref by about +32 and -26 mV.
+The tables run at ``|VDS|`` 1 V and take M5's current as one bias unit, which
+is why they put vreg - top about 45 mV above the transistors.
 
-We keep vset = vref and not the plan's fallback vset = vbn. With vset = vref
-the margin of M11 is ``vreg - top = VSG5 - VSG14``, a difference of two PMOS
-gate voltages, so it tracks over temperature and over the PMOS skew. With
-vset = vbn it would be ``vbn + VSG5 - 2 vref``, which mixes an NMOS gate
-voltage with two PMOS ones and moves at sf and fs. The fallback was not
-simulated.
+The least margins on the transistors are vreg - top at ss_cold (0.153 V
+against the row's 0.15 V, while M11's vdsat there is 0.08 V) and vdd - vreg
+at ss_hot_low_res (0.194 V, M2's vdsat 0.134 V).
 
 Currents at tt
 --------------
 
-From an operating point of the top at tt, printed with device currents (a
-one-off ngspice run with the kit's ``.lib``, not a committed bench):
+From a one-off operating point of the top at each corner, printed with device
+currents (a scratch deck run through ``signoff sim``, not a committed bench):
 
-- bias branch 0.67 uA, I1 R1 = 149 mV
-- I2 = 5.0 uA, of which the shunt M4 takes 2.1 uA (42 %)
-- core 0.97 uA in M11, 0.90 uA in M13 and M12, 70 nA in the divider
-- follower M5 0.64 uA
-- N gds3 = 16 nS against gds2 = 222 nS, a ratio of 0.07
+- Ib 0.55 uA in M7, M8 and M16 each
+- M11 1.54 uA, of which M13 and M12 take 1.18 uA and M5r 0.27 uA
+- M5 and M6 0.54 uA, M1 0.82 uA
+- I2 6.36 uA, of which the shunt M4 takes 2.65 uA (42 %)
+- vdd 7.18 uA in all, against 5.7 uA in the first cut
 
-The same run at ff, 125 C and 3.6 V with nominal res gives M4 45 % of I2, the
-divider 9 % of I11 and a released start-up pull-up of 31 nA. At ss, -40 C and
-3.0 V M4 takes 37 % of I2. The res corners were not run this way.
+M4 keeps 38 to 43 % of I2 at the five corners (38 % at ss_hot_low_res). The
+extra 1.5 uA over the first cut is the third bias branch (M16) and the
+larger core current that M5r needs.
+
+Crossings
+---------
+
+``make crossings`` runs ``signoff run benches/crossings.toml --only spec``,
+which holds every row of signoff/mulvref.toml at the five corners and 27
+crossings (ss at -40 C and 3.6 V, ff at 125 C and 3.0 V, sf and fs at both
+temperature ends and both supplies, and res and cap low and high against tt,
+ss, ff, sf and fs at both temperature ends and 3.0 V), and tabulates its
+figures (benches/crossings.py). The mismatch rows stay at the five corners.
+The table below is its output for the schematic as committed; every row is
+met at every crossing except ``model_psrr``, whose bench is not built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vref V
+     - drift ppm/C
+     - PSRR 1 kHz dB
+     - PSRR 100 kHz dB
+     - vdd - vreg V
+     - vreg - top V
+     - PM deg
+     - GM dB
+     - open drift mV
+     - wake us
+     - start 1 us ramp V
+     - start 1 ms ramp V
+     - brown-out V
+     - step mV
+     - pd nA
+   * - tt
+     - 1.204
+     - 95.1
+     - -105.1
+     - -94.39
+     - 0.7041
+     - 0.188
+     - 90.46
+     - 24.06
+     - 0.011
+     - 5.587
+     - 1.204
+     - 1.204
+     - 1.204
+     - 0.111
+     - 0.06165
+   * - ss_cold
+     - 1.24
+     - 139.2
+     - -105.5
+     - -95.28
+     - 0.3657
+     - 0.1532
+     - 99.84
+     - 23.41
+     - 0.002
+     - 8.899
+     - 1.24
+     - 1.24
+     - 1.24
+     - 0.108
+     - 0.05481
+   * - ff_hot
+     - 1.185
+     - 29.56
+     - -100.1
+     - -94.02
+     - 0.9969
+     - 0.2318
+     - 85.42
+     - 24.81
+     - 0.016
+     - 5.291
+     - 1.185
+     - 1.185
+     - 1.185
+     - 0.127
+     - 0.3253
+   * - ss_hot_low_res
+     - 1.294
+     - 44.23
+     - -81.02
+     - -79.62
+     - 0.1937
+     - 0.2184
+     - 97.95
+     - 26.01
+     - 0.003
+     - 7.931
+     - 1.294
+     - 1.294
+     - 1.294
+     - 0.174
+     - 0.1748
+   * - ff_hot_high_res
+     - 1.108
+     - 216.6
+     - -100.4
+     - -93
+     - 0.5599
+     - 0.2231
+     - 96.83
+     - 23.91
+     - 0.001
+     - 7.274
+     - 1.108
+     - 1.108
+     - 1.108
+     - 0.138
+     - 0.2956
+   * - ss_cold_3v6
+     - 1.26
+     - 59.54
+     - -106.9
+     - -95.84
+     - 0.9253
+     - 0.1556
+     - 91.32
+     - 24.36
+     - 0.003
+     - 5.45
+     - 1.26
+     - 1.26
+     - 1.26
+     - 0.098
+     - 0.06637
+   * - ff_hot_3v0
+     - 1.141
+     - 133.2
+     - -98.58
+     - -95.63
+     - 0.4898
+     - 0.2267
+     - 90.99
+     - 24.18
+     - 0.018
+     - 7.176
+     - 1.141
+     - 1.141
+     - 1.141
+     - 0.137
+     - 0.2956
+   * - sf_cold_3v0
+     - 1.239
+     - 91.34
+     - -105.5
+     - -98.21
+     - 0.3647
+     - 0.1575
+     - 87.66
+     - 24.24
+     - 0.027
+     - 14.24
+     - 1.237
+     - 1.239
+     - 1.238
+     - 0.092
+     - 0.0547
+   * - sf_cold_3v6
+     - 1.239
+     - 91.3
+     - -108.7
+     - -97.38
+     - 0.9646
+     - 0.1576
+     - 87.88
+     - 24.94
+     - 0.025
+     - 9.636
+     - 1.239
+     - 1.239
+     - 1.239
+     - 0.084
+     - 0.06626
+   * - sf_hot_3v0
+     - 1.22
+     - 91.34
+     - -92.58
+     - -98.67
+     - 0.3459
+     - 0.2116
+     - 94.22
+     - 25.72
+     - 0.011
+     - 9.854
+     - 1.22
+     - 1.22
+     - 1.22
+     - 0.146
+     - 0.3743
+   * - sf_hot_3v6
+     - 1.22
+     - 91.3
+     - -97.78
+     - -96.16
+     - 0.9458
+     - 0.2117
+     - 93.56
+     - 26.02
+     - 0.021
+     - 7.89
+     - 1.22
+     - 1.22
+     - 1.22
+     - 0.136
+     - 0.3941
+   * - fs_cold_3v0
+     - 1.186
+     - 100.8
+     - -108.6
+     - -93.69
+     - 0.4553
+     - 0.1724
+     - 89.01
+     - 22.52
+     - 0.013
+     - 5.033
+     - 1.186
+     - 1.186
+     - 1.186
+     - 0.109
+     - 0.05511
+   * - fs_cold_3v6
+     - 1.186
+     - 100.8
+     - -111.2
+     - -92.39
+     - 1.055
+     - 0.1724
+     - 88.69
+     - 23.14
+     - 0.006
+     - 8.566
+     - 1.186
+     - 1.186
+     - 1.186
+     - 0.101
+     - 0.06667
+   * - fs_hot_3v0
+     - 1.167
+     - 100.8
+     - -98.32
+     - -94.97
+     - 0.4393
+     - 0.2274
+     - 94.39
+     - 23.57
+     - 0.004
+     - 5.797
+     - 1.167
+     - 1.167
+     - 1.167
+     - 0.147
+     - 0.2408
+   * - fs_hot_3v6
+     - 1.167
+     - 100.8
+     - -102
+     - -91.46
+     - 1.039
+     - 0.2274
+     - 93.68
+     - 23.86
+     - 0.03
+     - 2.599
+     - 1.167
+     - 1.167
+     - 1.167
+     - 0.138
+     - 0.2794
+   * - tt_cold_low_res
+     - 1.237
+     - 14.98
+     - -105.7
+     - -96.4
+     - 0.3571
+     - 0.1679
+     - 82.74
+     - 23.64
+     - 0.012
+     - 7.875
+     - 1.237
+     - 1.237
+     - 1.237
+     - 0.099
+     - 0.0549
+   * - tt_cold_high_res
+     - 1.195
+     - 177
+     - -108.2
+     - -94.66
+     - 0.4481
+     - 0.1628
+     - 95.19
+     - 23.09
+     - 0.005
+     - 8.136
+     - 1.195
+     - 1.195
+     - 1.194
+     - 0.098
+     - 0.0549
+   * - tt_hot_low_res
+     - 1.239
+     - 14.98
+     - -91.65
+     - -97.34
+     - 0.296
+     - 0.2248
+     - 89.33
+     - 25.02
+     - 0.001
+     - 7.373
+     - 1.239
+     - 1.239
+     - 1.239
+     - 0.147
+     - 0.2124
+   * - tt_hot_high_res
+     - 1.16
+     - 177
+     - -98.22
+     - -93.54
+     - 0.4638
+     - 0.2157
+     - 102.2
+     - 24.28
+     - 0.027
+     - 7.821
+     - 1.16
+     - 1.16
+     - 1.16
+     - 0.148
+     - 0.2124
+   * - ss_cold_low_res
+     - 1.284
+     - 44.23
+     - -102.1
+     - -98.75
+     - 0.2722
+     - 0.1589
+     - 85.49
+     - 24.03
+     - 0.021
+     - 8.604
+     - 1.284
+     - 1.284
+     - 1.284
+     - 0.108
+     - 0.05481
+   * - ss_hot_high_res
+     - 1.212
+     - 139.2
+     - -95.32
+     - -92.89
+     - 0.3665
+     - 0.2087
+     - 72.95
+     - 24.67
+     - 0.007
+     - 8.321
+     - 1.212
+     - 1.212
+     - 1.212
+     - 0.156
+     - 0.1748
+   * - ff_cold_low_res
+     - 1.191
+     - 29.59
+     - -108.3
+     - -95.18
+     - 0.4415
+     - 0.1774
+     - 80.5
+     - 23.22
+     - 0.015
+     - 7.103
+     - 1.191
+     - 1.191
+     - 1.191
+     - 0.091
+     - 0.055
+   * - ff_cold_high_res
+     - 1.149
+     - 216.6
+     - -110.4
+     - -94.23
+     - 0.53
+     - 0.1728
+     - 91.57
+     - 22.73
+     - 0.023
+     - 6.003
+     - 1.149
+     - 1.149
+     - 1.149
+     - 0.09
+     - 0.055
+   * - ff_hot_low_res
+     - 1.185
+     - 29.59
+     - -95.71
+     - -101.6
+     - 0.397
+     - 0.2317
+     - 85.76
+     - 24.52
+     - 0.012
+     - 6.925
+     - 1.185
+     - 1.185
+     - 1.185
+     - 0.137
+     - 0.2956
+   * - sf_cold_low_res
+     - 1.263
+     - 12.47
+     - -103.7
+     - -98.99
+     - 0.3125
+     - 0.1605
+     - 82.42
+     - 24.64
+     - 0.003
+     - 12.63
+     - 1.263
+     - 1.263
+     - 1.263
+     - 0.094
+     - 0.05471
+   * - sf_cold_high_res
+     - 1.22
+     - 170.5
+     - -106.6
+     - -97.95
+     - 0.4044
+     - 0.1554
+     - 93
+     - 23.91
+     - 0.01
+     - 16.63
+     - 1.215
+     - 1.22
+     - 1.217
+     - 0.09
+     - 0.05471
+   * - sf_hot_low_res
+     - 1.265
+     - 12.47
+     - -86.41
+     - -89.94
+     - 0.2505
+     - 0.2169
+     - 90.22
+     - 26.36
+     - 0.004
+     - 9.127
+     - 1.265
+     - 1.265
+     - 1.265
+     - 0.154
+     - 0.3743
+   * - sf_hot_high_res
+     - 1.186
+     - 170.5
+     - -95.32
+     - -95.55
+     - 0.4179
+     - 0.2077
+     - 98.68
+     - 25.32
+     - 0.011
+     - 10.42
+     - 1.186
+     - 1.186
+     - 1.186
+     - 0.145
+     - 0.3743
+   * - fs_cold_low_res
+     - 1.21
+     - 15.45
+     - -107.2
+     - -94.89
+     - 0.4039
+     - 0.1753
+     - 82.73
+     - 22.74
+     - 0.018
+     - 3.189
+     - 1.21
+     - 1.21
+     - 1.21
+     - 0.106
+     - 0.05511
+   * - fs_cold_high_res
+     - 1.168
+     - 186.2
+     - -109.5
+     - -92.77
+     - 0.4943
+     - 0.1703
+     - 96.22
+     - 22.35
+     - 0.022
+     - 6.754
+     - 1.168
+     - 1.168
+     - 1.168
+     - 0.112
+     - 0.05511
+   * - fs_hot_low_res
+     - 1.212
+     - 15.45
+     - -95.01
+     - -99.26
+     - 0.3434
+     - 0.2326
+     - 88.34
+     - 23.86
+     - 0.002
+     - 5.855
+     - 1.212
+     - 1.212
+     - 1.212
+     - 0.149
+     - 0.2408
+   * - fs_hot_high_res
+     - 1.132
+     - 186.2
+     - -100.2
+     - -92.22
+     - 0.5117
+     - 0.2236
+     - 75.58
+     - 23.35
+     - 0.012
+     - 5.595
+     - 1.132
+     - 1.132
+     - 1.132
+     - 0.15
+     - 0.2408
+
+vref stays within 1.108 to 1.294 V at every corner and crossing, PSRR at
+1 kHz is -81 dB or better, and the slowest wake is 16.6 us at sf, -40 C,
+3.0 V and high res.
 
 Design failures
 ---------------
@@ -204,83 +764,82 @@ A longer pull-up that slowed the start-up
    and was dropped. Fix: M35 lengthened to 8 um with the two-device pull-up,
    which gives 13.8 us.
 
-Other checks run once
----------------------
+M11 at the edge of saturation
+   The first second-arrangement run, with M5 W 2.7 um and M5r W 21.6 um at
+   L 2 um, gave vreg - top of 0.12 V at tt, PSRR at 1 kHz of -70 dB and vdd
+   to vreg of only -56 dB. Cause: with M11 near triode, top follows vreg, and
+   since vset follows top the set-point loop gain nears one, which multiplies
+   vreg's sensitivity to vdd. Fix: a larger M5 to M5r ratio, which gave
+   -109 dB at tt, then unequal lengths (M5 L 1 um, M5r L 0.5 um), which keep
+   vreg - top above 0.15 V at ss_cold without starving M2 at ss_hot_low_res
+   (0.19 V).
 
-R1 scan (``make r1scan``, tempco at tt with the R1 legs scaled):
+Loop opened at M4's gate
+   With Tian's probe in M4's gate wire, the transient of the opened copy ran
+   from 0.97 to 3.25 V. Cause: the loop through the bias (vreg, vbn, M3, M2)
+   does not pass M4's gate, and with the follower open vreg is a high
+   impedance node, so that positive loop has gain above one. Fix: the probe
+   sits in the vreg wire between M2 and M4 and every load of vreg, which all
+   loops pass, and the opened copy takes its load current through 1 GH.
 
-.. list-table::
-   :header-rows: 1
+Miller capacitor on a doublet
+   With Cc at 0.4 pF the loop crossed over at 0.9 MHz with 43 deg of phase
+   margin at every corner. Cause: the slow bias paths from vreg into vbn and
+   M6 put a pole and zero pair near 0.5 and 3 MHz, and a large Cc puts the
+   crossover on it. Fix: Cc of about 60 fF (5 by 5 um), which crosses over
+   at 2 to 9 MHz with 73 deg or more at every corner and crossing.
 
-   * - R1 scale
-     - vref at 27 C
-     - Drift
-   * - 0.85
-     - 1.2931 V
-     - 213 ppm/C
-   * - 1.00
-     - 1.2327 V
-     - 31 ppm/C
-   * - 1.01
-     - 1.2293 V
-     - 42 ppm/C
-   * - 1.15
-     - 1.1893 V
-     - 209 ppm/C
+Start-up released in an intermediate state
+   With the pull-up gated by vreg and only vbn injected, the wake at ss_cold
+   took 28.5 us, and in one variant the circuit sat with vreg at 1.9 V and
+   the bias at half current while the pull-up was already off. Cause: at ss
+   and -40 C the pull-up turns off once vreg passes vdd - \|Vtp\|, about 1.8 V,
+   before the bias has come up, and a weak-inversion beta multiplier grows
+   from a low current only slowly. With the pair's gate injected alone, vreg
+   stayed at 0.9 V, because M2 then had no input. Fix: inject both vbn and
+   vbw, and make M35 weak (L 20 um), which gave a wake of 4 to 9 us.
 
-vref therefore moves by -0.34 V for each unit of ln(R1). The bias current
-moves by -1.84 % for R1 scaled by 1.01 (one-off operating point at tt), so
-dvref/dln(Ib) is about 0.18 V, close to the 0.17 V of the plan. The res spread
-of the kit moves vref by +60 and -43 mV, and the trim ladder of a later phase
-has to cover that.
+Slow divider at sf and -40 C
+   The crossing sf, -40 C, 3.0 V, high res woke in 21.9 us. Cause: after the
+   start-up releases, vref climbs the last 0.15 V on the divider current
+   alone. Fix: M14 and M15 at L 14 um instead of 20 um, with M12 narrowed to
+   W 4.4 um to restore vref, which gives 16.6 us there. The drift at
+   ff_hot_high_res rose from 203 to 217 ppm/C.
 
-Mismatch budget (``make mismatch-terms``): each device in turn gets a 10 mV
-offset in series with its gate, the psrr bench at tt gives the change of
-vref_op_v, and the sensitivity times the Pelgrom sigma of that device, from
-the kit's mismatch coefficients (8.2 mV um for the NMOS and 12 mV um for the
-PMOS), gives its term. The terms below are grouped as in the plan.
+Opened copy that seemed to drift
+   The opened copy drifted by up to 200 mV at three crossings. Cause: the
+   transient's own operating point put nb a few mV from the AC one within the
+   default tolerances, and vreg follows nb by the open-loop gain, then settles
+   over a few hundred microseconds. Fix: tolerances of reltol 1e-6 and vntol
+   1 nV in the loop bench, which hold the drift under 0.03 mV everywhere.
 
-.. list-table::
-   :header-rows: 1
+Other checks
+------------
 
-   * - Term
-     - Plan budget
-     - Estimate at tt
-   * - bias current, M9 and M10 mirror and M7 and M8 pair
-     - 3.5 mV
-     - 3.8 mV (3.6 mV of it the PMOS mirror)
-   * - M13 and the divider M14 and M15
-     - 3.5 mV
-     - 2.2 mV
-   * - M12
-     - 1.5 mV
-     - 1.1 mV
-   * - M11, which sets the core current
-     - 2 mV
-     - 0.9 mV
-   * - total, root sum of squares
-     - 5.5 mV
-     - 4.6 mV
+Mismatch budget (``make mismatch-terms``, psrr at tt): each device in turn
+gets a 10 mV offset in series with its gate, and its term is the sensitivity
+of vref times its Pelgrom sigma (8.2 mV um for the NMOS, 12 mV um for the
+PMOS). The largest terms are M10 (3.9 mV), M12 (3.6 mV), M14 and M15
+(1.8 and 1.4 mV), M9 (1.3 mV) and the three M11 units (1.0 mV each), for a
+root sum of squares of 6.5 mV. The Monte Carlo row ``vref_sigma`` gives 7.1 to
+8.4 mV over the five corners (30 samples each, worst at ss_hot_low_res), and
+every sample lies within 1.094 to 1.310 V (``mismatch_level``). This is above
+the first cut's 6.0 mV, because M12 is now short, and inside the limit of
+12 mV. The PMOS diode M10 of the bias mirror is the term to enlarge first.
 
-The Monte Carlo row ``vref_sigma`` gives 4.9 mV at tt and 6.0 mV at ff_hot
-(30 samples each), in line with the estimate. The PMOS mirror of the bias
-is the term to enlarge first, but its gate area on vbp also sets the wake
-time (see the failures above).
+Supply step (``step``, five corners): vdd steps by 100 mV in 10 ns away from
+the nearer end of its range and back. vref moves by at most 0.17 mV and is
+back within 0.1 mV in under 0.1 us.
 
-Supply step (a one-off transient at tt, not a committed bench): vdd stepped
-by 50 mV in 10 ns. vreg jumped 10 mV through the capacitance of M2, came back
-within 0.2 us with one undershoot of 0.6 mV, and vref moved by 0.16 mV. That is
-the well-damped response that the 80 deg of the loop bench predicts.
+The R1 scan of the first cut (``make r1scan``) has not been run again on the
+second arrangement.
 
 Still open
 ----------
 
-- The crossings of the specification's ranges have not been run.
-- sf and fs have not been run, so the untrimmed vref there is not recorded.
-  Since vref is half the sum of an NMOS and a PMOS gate voltage, and the skews
-  move the two types in opposite directions, we expect a smaller move than the
-  plan's weighted core gave, but no run shows it yet.
 - The model and its bench are not built.
-- The layouts of mulvref_prereg and mulvref_core are not drawn.
-- The core arrangement above differs from the plan and has not had a review of
-  its own.
+- The layouts of mulvref_prereg and mulvref_core and their extracted runs
+  (see signoff/pending).
+- The second arrangement as built differs from the plan that was reviewed in
+  the start-up, the lengths of M5 and M5r, the divider, Cc and the loop probe.
+  Those changes have had no independent reading.

@@ -1,0 +1,160 @@
+import pathlib
+
+import gdstk
+
+import devices
+from devices import Terminal
+
+# SIZES
+M11 = dict(width=20, length=8, fingers=2)
+M12 = dict(width=4.4, length=0.5)
+M13 = dict(width=1.3, length=20)
+M14 = dict(width=1, length=14)
+M15 = dict(width=1, length=14)
+M17 = dict(width=1, length=0.5)
+M18 = dict(width=1, length=0.5)
+
+# SPACING
+TAP = devices.TAP_WIDTH / 1000
+WELL_TAP_GAP = 0.6
+SAME_WELL = 0.64
+OTHER_WELL = 2.8
+WELL_TO_NMOS = 2.5
+NMOS_GAP = 1.6
+TOP_BAND = 16.0
+TOP_TRACK = 12.0
+VREF_TRACK = 14.0
+
+OUTPUT = pathlib.Path(__file__).resolve().parents[1] / "build" / "gds" / "mulvref_core.gds"
+
+library = gdstk.Library(unit=1e-6, precision=1e-9)
+cell = library.new_cell("mulvref_core")
+
+
+def metal(x, y, layer="met1"):
+    return Terminal(layer, round(x, 3), round(y, 3))
+
+
+def wire(*points, layer="met1"):
+    devices.wire(cell, [point if isinstance(point, Terminal) else (round(point[0], 3), round(point[1], 3))
+                        for point in points], layer)
+
+
+def diode(device):
+    """Gate joined to drain on met1, above the diffusion."""
+    gate, drain = device.terminals["gate"], device.terminals["drain"]
+    wire(gate, (drain.x, gate.y), drain)
+
+
+def well_tap(device, right=None):
+    left = device.diffusion[0]
+    return devices.ntap(cell, left, device.diffusion[1] - WELL_TAP_GAP - TAP, (right or device.diffusion[2]) - left)
+
+
+def right_of(device, gap):
+    return device.diffusion[2] + gap
+
+
+# BOTTOM BAND
+m12 = devices.pfet(cell, 0, 0, **M12)
+m12_tap = well_tap(m12)
+m13 = devices.nfet(cell, right_of(m12, WELL_TO_NMOS), 0, **M13)
+m18 = devices.nfet(cell, right_of(m13, NMOS_GAP), 0, **M18)
+m17 = devices.nfet(cell, right_of(m18, NMOS_GAP), 0, **M17)
+ground = devices.ptap(cell, m13.diffusion[0], m13.box[1] - devices.MARKER_ENCLOSURE / 1000 - TAP,
+                      m17.diffusion[2] - m13.diffusion[0])
+
+m11 = []
+x = right_of(m17, WELL_TO_NMOS)
+for unit in range(3):
+    m11.append(devices.pfet(cell, x, 0, **M11))
+    x = right_of(m11[-1], SAME_WELL)
+m11_tap = well_tap(m11[0], m11[-1].diffusion[2])
+
+# TOP BAND
+# Dummies sit at both ends of the halving pair; each shares its neighbour's well.
+dummy_ground = devices.pfet(cell, 0, TOP_BAND, **M14)
+m14 = devices.pfet(cell, right_of(dummy_ground, SAME_WELL), TOP_BAND, **M14)
+m15 = devices.pfet(cell, right_of(m14, OTHER_WELL), TOP_BAND, **M15)
+dummy_top = devices.pfet(cell, right_of(m15, SAME_WELL), TOP_BAND, **M15)
+vref_tap = well_tap(dummy_ground, m14.diffusion[2])
+top_tap = well_tap(m15, dummy_top.diffusion[2])
+
+# VSS
+for device in (m13, m18, m17):
+    source = device.terminals["source"]
+    wire(source, (source.x, ground.terminals["tap"].y))
+dummy_drain = dummy_ground.terminals["drain"]
+diode(dummy_ground)
+wire(dummy_ground.terminals["source"], dummy_drain)
+diode(m14)
+devices.via(cell, dummy_drain.x, dummy_drain.y)
+wire(m14.terminals["drain"], (dummy_drain.x, dummy_drain.y), metal(dummy_drain.x, ground.terminals["tap"].y),
+     layer="met2")
+
+# VREF
+source = m14.terminals["source"]
+wire(source, (source.x, vref_tap.terminals["tap"].y))
+diode(m15)
+drain = m15.terminals["drain"]
+wire(drain, metal(drain.x, VREF_TRACK), layer="met2")
+corner = vref_tap.diffusion[2] - 1.5
+wire((drain.x, VREF_TRACK), (corner, VREF_TRACK), (corner, vref_tap.terminals["tap"].y))
+
+# TOP
+for device in (m15, dummy_top):
+    source = device.terminals["source"]
+    wire(source, (source.x, top_tap.terminals["tap"].y))
+diode(dummy_top)
+drain = dummy_top.terminals["drain"]
+wire(drain, (drain.x, top_tap.terminals["tap"].y))
+
+wire(m11[0].terminals["drain"], m11[-1].terminals["drain"], layer="met2")
+middle = m11[1].terminals["drain"]
+wire(middle, metal(middle.x, top_tap.terminals["tap"].y), layer="met2")
+
+first = m11[0].terminals["drain"]
+source = m12.terminals["source"]
+wire(source, (source.x, m12_tap.terminals["tap"].y))
+wire(first, metal(first.x, TOP_TRACK), layer="met2")
+wire(source, metal(source.x, TOP_TRACK), layer="met2")
+drain = m17.terminals["drain"]
+wire(drain, metal(drain.x, TOP_TRACK), layer="met2")
+wire((source.x, TOP_TRACK), (first.x, TOP_TRACK))
+
+# MID
+diode(m12)
+diode(m13)
+gate, drain = m13.terminals["gate"], m13.terminals["drain"]
+level = m12.terminals["drain"].y
+wire(m12.terminals["drain"], (gate.x, level), gate)
+clamp = m18.terminals["drain"]
+wire(clamp, (clamp.x, level), (drain.x, level), metal(drain.x, gate.y), layer="met2")
+
+# PD
+low, high = m18.terminals["gate"], m17.terminals["gate"]
+level = low.y + 1.2
+wire(low, (low.x, level), (high.x, level), high)
+
+# VREG AND VBP
+wire(m11[0].terminals["gate"], m11[-1].terminals["gate"])
+bus = m11[0].terminals["source"]
+wire((m11[0].diffusion[0] + 0.2, bus.y), (m11[-1].diffusion[2] - 0.2, bus.y))
+wire((bus.x, bus.y), (bus.x, m11_tap.terminals["tap"].y))
+
+# PORTS
+ports = {
+    "vreg": m11_tap.terminals["tap"],
+    "vss": ground.terminals["tap"],
+    "vbp": m11[1].terminals["gate"],
+    "vref": vref_tap.terminals["tap"],
+    "pd": metal((low.x + high.x) / 2, level),
+    "top": top_tap.terminals["tap"],
+}
+for name, point in ports.items():
+    devices.label(cell, name, point.x, point.y, point.layer)
+
+OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+library.write_gds(OUTPUT)
+(left, bottom), (right, top) = cell.bounding_box()
+print(f"mulvref_core {right - left:.2f} x {top - bottom:.2f} um, {(right - left) * (top - bottom):.0f} um2")
