@@ -50,8 +50,8 @@ Plan review findings
      - powerup at ss_cold, which is ss at -40 C and 3.0 V, prints ``vreg_v``,
        ``top_v`` and ``headroom_v``.
      - Judged at every corner by ``m2_headroom`` and ``m11_headroom``, at
-       least 0.15 V each. The same case with res and cap against the
-       transistor corner is a crossing and has not been run.
+       least 0.15 V each, and at every crossing by ``make crossings``. The
+       first cut failed there (DR12), and the second arrangement meets both.
    * - DR2
      - M5's source, M4's drain and Cc met at the vreg port inside
        ``mulvref_prereg``, where no deck can place a probe. A probe in the
@@ -65,9 +65,9 @@ Plan review findings
      - loop at every corner, judged by ``pm``, ``gain_margin``, ``loop_op``
        and ``loop2``. A vdd step in transient, compared once with the AC
        result.
-     - Fixed. A 50 mV vdd step at tt, run once outside CI, settles vreg
-       within 0.2 us with one small undershoot, as 80 deg predicts
-       (doc/design_notes.rst).
+     - Superseded by DR14: the vfb wire left a positive loop closed. The
+       probe now sits in the vreg wire to every load, and the step bench
+       runs at every corner.
    * - DR3
      - ng follows vdd, so the output conductance of M3 feeds N gds3 of the
        ripple into the 1:8 mirror, as much as M2's own gds2 when the Early
@@ -93,8 +93,9 @@ Plan review findings
        from an AC current injected at vreg.
      - psrr and the model through ``signoff run`` with the first prereg
        layout in place.
-     - The benches read no device vectors. The run with a drawn prereg waits
-       for its layout, which is not drawn, and the model is not built.
+     - Fixed for the benches: they read no device vectors, and every row
+       runs with the drawn prereg and core extracted. The model is not
+       built.
    * - DR5
      - In the zero-current state at ss_cold, capacitive dividers from vdd to
        vreg and from the dead core into the 2 pF load give about -85 dB at
@@ -125,7 +126,8 @@ Plan review findings
      - ``brownout`` at every corner, which reads vref 20 us after vdd returns
        from 0.5 V. The crossings ss at -40 C and 3.6 V, and ff at 125 C and
        3.0 V for the wake time.
-     - Fixed, with the row at every corner. Neither crossing has been run.
+     - Fixed, with the row at every corner. Both crossings were run
+       (``make crossings``) and recover.
    * - DR7
      - The kit's skew cards move the NMOS threshold by -45 or +45 mV and the
        PMOS by +80 or -80 mV, so a weighted-VGS output moves by 125 mV or more
@@ -138,7 +140,9 @@ Plan review findings
        a later phase is sized for about 0.2 V.
      - powerup at sf and fs at both temperature ends, with the res corner
        that adds.
-     - Not run yet. No untrimmed figure is recorded.
+     - Run at the crossings. The untrimmed vref at sf and fs lies within
+       1.132 to 1.265 V, inside the corner window, because the core halves
+       the sum of an NMOS and a PMOS gate voltage.
    * - DR8
      - kind models simulates a cell with no layout from its schematic with
        only a note. A pending row ``mulvref:spec:psrr_1k`` with nothing
@@ -148,8 +152,8 @@ Plan review findings
      - The open layouts are listed in ``signoff/pending`` under keys with no
        colon, ``mulvref_prereg-layout`` and ``mulvref_core-layout``.
      - ``signoff run``.
-     - Fixed. The two keys read OPEN, not FAIL, while both blocks are
-       schematic.
+     - Fixed. The keys were listed while both blocks were schematic, and
+       left the list once the blocks were drawn.
    * - DR9
      - With a 4:1 pair in weak inversion I1 R1 is only 50 mV, and a pair and
        mirror of 50 um2 give a bias current sigma of 5.8 %. Through
@@ -160,7 +164,9 @@ Plan review findings
        least 150 mV, and a budget kept term by term.
      - ``vref_sigma`` at the three corners, 30 fixed-seed samples at each. A
        tt run with R1 scaled by 1.01 to measure the sensitivity.
-     - The NMOS pair is built of stacked units of 80 um2 (160 um2 for M7,
+     - In the second arrangement the pair is in weak inversion with I1 R1 of
+       about 80 mV, and ``vref_sigma`` is 7.1 to 8.4 mV at five corners
+       (R8). In the first cut the NMOS pair was built of stacked units of 80 um2 (160 um2 for M7,
        640 um2 for M8), the PMOS mirror of 100 um2 units (200 um2 a side),
        and I1 R1 is 149 mV. ``vref_sigma`` is met at the three corners. The
        R1 scan (``make r1scan``) gives -3.4 mV for R1 scaled by 1.01, which
@@ -177,7 +183,8 @@ Plan review findings
        plus or minus 17 %, and the tt target is 50 ppm/C.
      - tempco at the three corners, judged by ``tc``. tt runs with R1 scaled
        by 0.85 and by 1.15.
-     - ``tc`` is met at every corner. The R1 scan at tt gives 213 ppm/C for
+     - ``tc`` is met at five corners, 217 ppm/C at worst (ff_hot_high_res).
+       The R1 scan, run on the first cut only, gave 213 ppm/C for
        R1 scaled by 0.85 and 209 ppm/C for 1.15.
    * - DR11
      - Three or four direct paths at about -85 dB each add with the main path
