@@ -153,8 +153,11 @@ crossings (ss at -40 C and 3.6 V, ff at 125 C and 3.0 V, sf and fs at both
 temperature ends and both supplies, and res and cap low and high against tt,
 ss, ff, sf and fs at both temperature ends and 3.0 V), and tabulates its
 figures (benches/crossings.py). The mismatch rows stay at the five corners.
-The table below is its output for the schematic as committed; every row is
-met at every crossing except ``model_psrr``, whose bench is not built.
+The table below is its output for the circuit as committed, with the
+pre-regulator and the core extracted from their layouts and the other blocks
+schematic. Every row is met at every crossing except ``model_psrr``, whose
+bench is not built. The stretch row ``psrr_dc`` is missed at ss_hot_low_res
+(-79.6 dB against -80 dB).
 
 .. list-table::
    :header-rows: 1
@@ -176,521 +179,523 @@ met at every crossing except ``model_psrr``, whose bench is not built.
      - step mV
      - pd nA
    * - tt
-     - 1.204
-     - 95.1
-     - -105.1
-     - -94.39
-     - 0.7041
+     - 1.207
+     - 92.44
+     - -104.9
+     - -88.36
+     - 0.6971
      - 0.188
-     - 90.46
-     - 24.06
-     - 0.011
-     - 5.587
-     - 1.204
-     - 1.204
-     - 1.204
-     - 0.111
-     - 0.06165
+     - 93.35
+     - 22.61
+     - 0.024
+     - 5.795
+     - 1.207
+     - 1.207
+     - 1.207
+     - 0.106
+     - 0.06166
    * - ss_cold
-     - 1.24
-     - 139.2
-     - -105.5
-     - -95.28
-     - 0.3657
+     - 1.244
+     - 137.8
+     - -105.2
+     - -89.73
+     - 0.3592
      - 0.1532
-     - 99.84
-     - 23.41
+     - 84.27
+     - 22.15
      - 0.002
-     - 8.899
-     - 1.24
-     - 1.24
-     - 1.24
-     - 0.108
-     - 0.05481
+     - 9.079
+     - 1.244
+     - 1.244
+     - 1.244
+     - 0.103
+     - 0.05482
    * - ff_hot
-     - 1.185
-     - 29.56
-     - -100.1
-     - -94.02
-     - 0.9969
+     - 1.189
+     - 25.84
+     - -99.95
+     - -87.7
+     - 0.9887
      - 0.2318
-     - 85.42
-     - 24.81
-     - 0.016
-     - 5.291
-     - 1.185
-     - 1.185
-     - 1.185
-     - 0.127
-     - 0.3253
+     - 87.5
+     - 23.21
+     - 0
+     - 5.473
+     - 1.189
+     - 1.189
+     - 1.189
+     - 0.117
+     - 0.3063
    * - ss_hot_low_res
-     - 1.294
-     - 44.23
-     - -81.02
-     - -79.62
-     - 0.1937
+     - 1.297
+     - 45.11
+     - -79.59
+     - -79.5
+     - 0.1865
      - 0.2184
-     - 97.95
-     - 26.01
-     - 0.003
-     - 7.931
-     - 1.294
-     - 1.294
-     - 1.294
-     - 0.174
-     - 0.1748
+     - 74.55
+     - 24.51
+     - 0
+     - 7.98
+     - 1.297
+     - 1.297
+     - 1.297
+     - 0.165
+     - 0.1558
    * - ff_hot_high_res
-     - 1.108
-     - 216.6
-     - -100.4
-     - -93
-     - 0.5599
+     - 1.112
+     - 212.7
+     - -100.1
+     - -87.32
+     - 0.5524
      - 0.2231
-     - 96.83
-     - 23.91
-     - 0.001
-     - 7.274
-     - 1.108
-     - 1.108
-     - 1.108
-     - 0.138
-     - 0.2956
+     - 99.56
+     - 22.72
+     - 0.021
+     - 7.463
+     - 1.112
+     - 1.112
+     - 1.112
+     - 0.127
+     - 0.2766
    * - ss_cold_3v6
-     - 1.26
-     - 59.54
-     - -106.9
-     - -95.84
-     - 0.9253
+     - 1.263
+     - 58.33
+     - -106.7
+     - -89.75
+     - 0.9187
      - 0.1556
-     - 91.32
-     - 24.36
-     - 0.003
-     - 5.45
-     - 1.26
-     - 1.26
-     - 1.26
-     - 0.098
+     - 94.47
+     - 22.88
+     - 0.034
+     - 6.432
+     - 1.263
+     - 1.263
+     - 1.263
+     - 0.093
      - 0.06637
    * - ff_hot_3v0
-     - 1.141
-     - 133.2
-     - -98.58
-     - -95.63
-     - 0.4898
+     - 1.145
+     - 129
+     - -98.33
+     - -88.7
+     - 0.482
      - 0.2267
-     - 90.99
-     - 24.18
-     - 0.018
-     - 7.176
-     - 1.141
-     - 1.141
-     - 1.141
-     - 0.137
-     - 0.2956
+     - 93.59
+     - 22.8
+     - 0.001
+     - 7.302
+     - 1.145
+     - 1.145
+     - 1.145
+     - 0.127
+     - 0.2766
    * - sf_cold_3v0
-     - 1.239
-     - 91.34
-     - -105.5
-     - -98.21
-     - 0.3647
+     - 1.243
+     - 88.16
+     - -105.1
+     - -92.18
+     - 0.3565
      - 0.1575
-     - 87.66
-     - 24.24
-     - 0.027
-     - 14.24
-     - 1.237
-     - 1.239
-     - 1.238
-     - 0.092
-     - 0.0547
+     - 89.74
+     - 22.46
+     - 0.026
+     - 14.96
+     - 1.24
+     - 1.243
+     - 1.242
+     - 0.09
+     - 0.05471
    * - sf_cold_3v6
-     - 1.239
-     - 91.3
-     - -108.7
-     - -97.38
-     - 0.9646
-     - 0.1576
-     - 87.88
-     - 24.94
-     - 0.025
-     - 9.636
-     - 1.239
-     - 1.239
-     - 1.239
-     - 0.084
+     - 1.243
+     - 88.12
+     - -108.4
+     - -91.63
+     - 0.9565
+     - 0.1575
+     - 89.67
+     - 23.16
+     - 0.002
+     - 9.794
+     - 1.243
+     - 1.243
+     - 1.243
+     - 0.083
      - 0.06626
    * - sf_hot_3v0
-     - 1.22
-     - 91.34
-     - -92.58
-     - -98.67
-     - 0.3459
-     - 0.2116
-     - 94.22
-     - 25.72
-     - 0.011
-     - 9.854
-     - 1.22
-     - 1.22
-     - 1.22
-     - 0.146
-     - 0.3743
-   * - sf_hot_3v6
-     - 1.22
-     - 91.3
-     - -97.78
-     - -96.16
-     - 0.9458
-     - 0.2117
-     - 93.56
-     - 26.02
-     - 0.021
-     - 7.89
-     - 1.22
-     - 1.22
-     - 1.22
+     - 1.225
+     - 88.16
+     - -92.11
+     - -94.02
+     - 0.3366
+     - 0.2115
+     - 96.43
+     - 24.09
+     - 0.009
+     - 9.937
+     - 1.225
+     - 1.225
+     - 1.225
      - 0.136
-     - 0.3941
+     - 0.3553
+   * - sf_hot_3v6
+     - 1.225
+     - 88.12
+     - -97.53
+     - -89.19
+     - 0.9365
+     - 0.2116
+     - 95.55
+     - 24.45
+     - 0.024
+     - 8.116
+     - 1.225
+     - 1.225
+     - 1.225
+     - 0.124
+     - 0.375
    * - fs_cold_3v0
-     - 1.186
-     - 100.8
-     - -108.6
-     - -93.69
-     - 0.4553
+     - 1.189
+     - 98.84
+     - -108.3
+     - -88.01
+     - 0.4504
      - 0.1724
-     - 89.01
-     - 22.52
-     - 0.013
-     - 5.033
-     - 1.186
-     - 1.186
-     - 1.186
-     - 0.109
-     - 0.05511
+     - 92.72
+     - 21.46
+     - 0.005
+     - 5.538
+     - 1.189
+     - 1.189
+     - 1.189
+     - 0.103
+     - 0.05512
    * - fs_cold_3v6
-     - 1.186
-     - 100.8
-     - -111.2
-     - -92.39
-     - 1.055
+     - 1.189
+     - 98.82
+     - -110.9
+     - -87.24
+     - 1.05
      - 0.1724
-     - 88.69
-     - 23.14
-     - 0.006
-     - 8.566
-     - 1.186
-     - 1.186
-     - 1.186
-     - 0.101
-     - 0.06667
+     - 92.03
+     - 22.02
+     - 0.055
+     - 7.407
+     - 1.189
+     - 1.189
+     - 1.189
+     - 0.096
+     - 0.06666
    * - fs_hot_3v0
-     - 1.167
-     - 100.8
-     - -98.32
-     - -94.97
-     - 0.4393
-     - 0.2274
-     - 94.39
-     - 23.57
-     - 0.004
-     - 5.797
-     - 1.167
-     - 1.167
-     - 1.167
-     - 0.147
-     - 0.2408
+     - 1.169
+     - 98.84
+     - -98.12
+     - -88.69
+     - 0.4337
+     - 0.2273
+     - 76.19
+     - 22.46
+     - 0.022
+     - 5.982
+     - 1.169
+     - 1.169
+     - 1.169
+     - 0.133
+     - 0.2218
    * - fs_hot_3v6
-     - 1.167
-     - 100.8
-     - -102
-     - -91.46
-     - 1.039
+     - 1.169
+     - 98.82
+     - -101.9
+     - -86.06
+     - 1.034
      - 0.2274
-     - 93.68
-     - 23.86
-     - 0.03
-     - 2.599
-     - 1.167
-     - 1.167
-     - 1.167
-     - 0.138
-     - 0.2794
+     - 80.67
+     - 22.77
+     - 0.029
+     - 3.228
+     - 1.169
+     - 1.169
+     - 1.169
+     - 0.126
+     - 0.2604
    * - tt_cold_low_res
-     - 1.237
-     - 14.98
-     - -105.7
-     - -96.4
-     - 0.3571
+     - 1.241
+     - 16.57
+     - -105.4
+     - -90.08
+     - 0.3504
      - 0.1679
-     - 82.74
-     - 23.64
-     - 0.012
-     - 7.875
-     - 1.237
-     - 1.237
-     - 1.237
-     - 0.099
+     - 85.34
+     - 21.98
+     - 0.023
+     - 8.022
+     - 1.241
+     - 1.241
+     - 1.241
+     - 0.094
      - 0.0549
    * - tt_cold_high_res
-     - 1.195
-     - 177
-     - -108.2
-     - -94.66
-     - 0.4481
+     - 1.198
+     - 174.4
+     - -107.9
+     - -89.27
+     - 0.4417
      - 0.1628
-     - 95.19
-     - 23.09
-     - 0.005
-     - 8.136
-     - 1.195
-     - 1.195
-     - 1.194
-     - 0.098
-     - 0.0549
+     - 98.76
+     - 21.87
+     - 0.026
+     - 8.279
+     - 1.198
+     - 1.198
+     - 1.198
+     - 0.095
+     - 0.05491
    * - tt_hot_low_res
-     - 1.239
-     - 14.98
-     - -91.65
-     - -97.34
-     - 0.296
+     - 1.243
+     - 16.57
+     - -91.13
+     - -97.98
+     - 0.2884
      - 0.2248
-     - 89.33
-     - 25.02
-     - 0.001
-     - 7.373
-     - 1.239
-     - 1.239
-     - 1.239
-     - 0.147
-     - 0.2124
+     - 92.3
+     - 23.39
+     - 0.009
+     - 7.531
+     - 1.243
+     - 1.243
+     - 1.243
+     - 0.137
+     - 0.1934
    * - tt_hot_high_res
-     - 1.16
-     - 177
-     - -98.22
-     - -93.54
-     - 0.4638
+     - 1.164
+     - 174.4
+     - -97.96
+     - -88.23
+     - 0.4565
      - 0.2157
-     - 102.2
-     - 24.28
-     - 0.027
-     - 7.821
-     - 1.16
-     - 1.16
-     - 1.16
-     - 0.148
-     - 0.2124
+     - 82.67
+     - 23.09
+     - 0.017
+     - 8.086
+     - 1.164
+     - 1.164
+     - 1.164
+     - 0.134
+     - 0.1934
    * - ss_cold_low_res
-     - 1.284
-     - 44.23
-     - -102.1
-     - -98.75
-     - 0.2722
-     - 0.1589
-     - 85.49
-     - 24.03
-     - 0.021
-     - 8.604
-     - 1.284
-     - 1.284
-     - 1.284
-     - 0.108
+     - 1.288
+     - 45.11
+     - -101.7
+     - -91.39
+     - 0.2654
+     - 0.1588
+     - 88.54
+     - 22.33
+     - 0.049
+     - 8.568
+     - 1.288
+     - 1.288
+     - 1.288
+     - 0.103
      - 0.05481
    * - ss_hot_high_res
-     - 1.212
-     - 139.2
-     - -95.32
-     - -92.89
-     - 0.3665
-     - 0.2087
-     - 72.95
-     - 24.67
-     - 0.007
-     - 8.321
-     - 1.212
-     - 1.212
-     - 1.212
-     - 0.156
-     - 0.1748
+     - 1.216
+     - 137.8
+     - -95
+     - -89.48
+     - 0.3595
+     - 0.2086
+     - 65.77
+     - 23.49
+     - 0.002
+     - 8.667
+     - 1.216
+     - 1.216
+     - 1.216
+     - 0.142
+     - 0.1558
    * - ff_cold_low_res
-     - 1.191
-     - 29.59
-     - -108.3
-     - -95.18
-     - 0.4415
-     - 0.1774
-     - 80.5
-     - 23.22
-     - 0.015
-     - 7.103
-     - 1.191
-     - 1.191
-     - 1.191
-     - 0.091
+     - 1.194
+     - 25.86
+     - -108
+     - -89.44
+     - 0.4349
+     - 0.1773
+     - 82.72
+     - 21.63
+     - 0.012
+     - 7.486
+     - 1.194
+     - 1.194
+     - 1.194
+     - 0.087
      - 0.055
    * - ff_cold_high_res
-     - 1.149
-     - 216.6
-     - -110.4
-     - -94.23
-     - 0.53
+     - 1.152
+     - 212.7
+     - -110.1
+     - -89.04
+     - 0.5238
      - 0.1728
-     - 91.57
-     - 22.73
-     - 0.023
-     - 6.003
-     - 1.149
-     - 1.149
-     - 1.149
-     - 0.09
-     - 0.055
+     - 94.15
+     - 21.56
+     - 0.029
+     - 6.702
+     - 1.152
+     - 1.152
+     - 1.152
+     - 0.089
+     - 0.05499
    * - ff_hot_low_res
-     - 1.185
-     - 29.59
-     - -95.71
-     - -101.6
-     - 0.397
+     - 1.189
+     - 25.86
+     - -95.4
+     - -91.37
+     - 0.3889
      - 0.2317
-     - 85.76
-     - 24.52
-     - 0.012
-     - 6.925
-     - 1.185
-     - 1.185
-     - 1.185
-     - 0.137
-     - 0.2956
+     - 88.1
+     - 22.9
+     - 0.009
+     - 7.047
+     - 1.189
+     - 1.189
+     - 1.189
+     - 0.127
+     - 0.2766
    * - sf_cold_low_res
-     - 1.263
-     - 12.47
-     - -103.7
-     - -98.99
-     - 0.3125
+     - 1.268
+     - 14.67
+     - -103.3
+     - -92.3
+     - 0.3042
      - 0.1605
-     - 82.42
-     - 24.64
-     - 0.003
-     - 12.63
-     - 1.263
-     - 1.263
-     - 1.263
-     - 0.094
+     - 84.33
+     - 22.58
+     - 0.002
+     - 12.91
+     - 1.267
+     - 1.268
+     - 1.267
+     - 0.092
      - 0.05471
    * - sf_cold_high_res
-     - 1.22
-     - 170.5
-     - -106.6
-     - -97.95
-     - 0.4044
+     - 1.224
+     - 167.2
+     - -106.2
+     - -92.35
+     - 0.3964
      - 0.1554
-     - 93
-     - 23.91
-     - 0.01
-     - 16.63
-     - 1.215
-     - 1.22
-     - 1.217
-     - 0.09
+     - 94.64
+     - 22.36
+     - 0.007
+     - 16.76
+     - 1.219
+     - 1.224
+     - 1.222
+     - 0.088
      - 0.05471
    * - sf_hot_low_res
-     - 1.265
-     - 12.47
-     - -86.41
-     - -89.94
-     - 0.2505
-     - 0.2169
-     - 90.22
-     - 26.36
-     - 0.004
-     - 9.127
-     - 1.265
-     - 1.265
-     - 1.265
-     - 0.154
-     - 0.3743
+     - 1.27
+     - 14.67
+     - -85.42
+     - -94.58
+     - 0.241
+     - 0.2168
+     - 92.62
+     - 24.5
+     - 0.006
+     - 9.418
+     - 1.27
+     - 1.27
+     - 1.27
+     - 0.143
+     - 0.3553
    * - sf_hot_high_res
-     - 1.186
-     - 170.5
-     - -95.32
-     - -95.55
-     - 0.4179
+     - 1.191
+     - 167.2
+     - -94.97
+     - -90.27
+     - 0.4089
      - 0.2077
-     - 98.68
-     - 25.32
-     - 0.011
-     - 10.42
-     - 1.186
-     - 1.186
-     - 1.186
-     - 0.145
-     - 0.3743
+     - 92.55
+     - 23.91
+     - 0.008
+     - 10.58
+     - 1.191
+     - 1.191
+     - 1.191
+     - 0.135
+     - 0.3553
    * - fs_cold_low_res
-     - 1.21
-     - 15.45
-     - -107.2
-     - -94.89
-     - 0.4039
+     - 1.213
+     - 16.51
+     - -107
+     - -88.74
+     - 0.3988
      - 0.1753
-     - 82.73
-     - 22.74
-     - 0.018
-     - 3.189
-     - 1.21
-     - 1.21
-     - 1.21
-     - 0.106
-     - 0.05511
+     - 85.94
+     - 21.48
+     - 0.01
+     - 3.349
+     - 1.213
+     - 1.213
+     - 1.213
+     - 0.101
+     - 0.05512
    * - fs_cold_high_res
-     - 1.168
-     - 186.2
-     - -109.5
-     - -92.77
-     - 0.4943
+     - 1.17
+     - 184.1
+     - -109.3
+     - -87.47
+     - 0.4895
      - 0.1703
-     - 96.22
-     - 22.35
-     - 0.022
-     - 6.754
-     - 1.168
-     - 1.168
-     - 1.168
-     - 0.112
-     - 0.05511
-   * - fs_hot_low_res
-     - 1.212
-     - 15.45
-     - -95.01
-     - -99.26
-     - 0.3434
-     - 0.2326
-     - 88.34
-     - 23.86
+     - 101.1
+     - 21.45
      - 0.002
-     - 5.855
-     - 1.212
-     - 1.212
-     - 1.212
-     - 0.149
-     - 0.2408
+     - 6.652
+     - 1.17
+     - 1.17
+     - 1.17
+     - 0.104
+     - 0.05512
+   * - fs_hot_low_res
+     - 1.215
+     - 16.51
+     - -94.73
+     - -92.4
+     - 0.3376
+     - 0.2326
+     - 91.87
+     - 22.55
+     - 0.024
+     - 5.976
+     - 1.215
+     - 1.215
+     - 1.215
+     - 0.137
+     - 0.2218
    * - fs_hot_high_res
-     - 1.132
-     - 186.2
-     - -100.2
-     - -92.22
-     - 0.5117
-     - 0.2236
-     - 75.58
-     - 23.35
-     - 0.012
-     - 5.595
-     - 1.132
-     - 1.132
-     - 1.132
-     - 0.15
-     - 0.2408
+     - 1.135
+     - 184.1
+     - -100
+     - -87
+     - 0.5062
+     - 0.2235
+     - 67.64
+     - 22.42
+     - 0.013
+     - 5.678
+     - 1.135
+     - 1.135
+     - 1.135
+     - 0.138
+     - 0.2218
 
-vref stays within 1.108 to 1.294 V at every corner and crossing, PSRR at
-1 kHz is -81 dB or better, and the slowest wake is 16.6 us at sf, -40 C,
-3.0 V and high res.
+vref stays within 1.112 to 1.297 V at every corner and crossing, PSRR at
+1 kHz is -79.6 dB or better, the phase margin is 65.8 deg or more, and the
+slowest wake is 16.8 us at sf, -40 C, 3.0 V and high res. Extraction lowers
+the phase margin by up to 23 deg against the schematic with estimated wire
+loads (ss_hot_low_res, 98 to 75 deg) and moves vref by about 3 mV.
 
 Design failures
 ---------------
@@ -823,7 +828,9 @@ PMOS). The largest terms are M10 (3.9 mV), M12 (3.6 mV), M14 and M15
 (1.8 and 1.4 mV), M9 (1.3 mV) and the three M11 units (1.0 mV each), for a
 root sum of squares of 6.5 mV. The Monte Carlo row ``vref_sigma`` gives 7.1 to
 8.4 mV over the five corners (30 samples each, worst at ss_hot_low_res), and
-every sample lies within 1.094 to 1.310 V (``mismatch_level``). This is above
+every sample lies within 1.094 to 1.310 V (``mismatch_level``), on the
+schematic with estimated wire loads. With the two blocks extracted, the sigma
+is 9.0 mV at ss_hot_low_res and the highest sample 1.313 V there. This is above
 the first cut's 6.0 mV, because M12 is now short, and inside the limit of
 12 mV. The PMOS diode M10 of the bias mirror is the term to enlarge first.
 

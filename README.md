@@ -40,21 +40,21 @@ The pre-regulator and the core are drawn by gdstk scripts in layout/ and every r
 
 ## Results
 
-The table gives the worst figure of `signoff run signoff/mulvref.toml` over its five corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high res and cap), ff_hot (ff, 3.6 V, 125 C, low res and cap), ss_hot_low_res (ss, 3.0 V, 125 C, low res and cap) and ff_hot_high_res (ff, 3.0 V, 125 C, high res and cap). The pre-regulator and the core are extracted from their layouts (capacitance only), the other blocks are schematic. The mismatch rows take 30 fixed-seed samples at each corner.
+The table gives the worst figure of `signoff run signoff/mulvref.toml` over its five corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high res and cap), ff_hot (ff, 3.6 V, 125 C, low res and cap), ss_hot_low_res (ss, 3.0 V, 125 C, low res and cap) and ff_hot_high_res (ff, 3.0 V, 125 C, high res and cap). The pre-regulator and the core are extracted from their layouts (capacitance only), the other blocks are schematic, so signoff labels the rows as met on the schematic. The mismatch rows take 30 fixed-seed samples at each corner. The tightest project row is the mismatch sample window, whose highest sample is 1.313 V at ss_hot_low_res against 1.32 V.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
 | PSRR at 1 kHz | at most -65 dB | -79.6 dB | ss_hot_low_res | psrr |
 | PSRR at DC (stretch) | at most -80 dB | -79.6 dB, missed | ss_hot_low_res | psrr |
-| Temperature coefficient, box method, -40 to 125 C | at most 300 ppm/C | 217 ppm/C | ff_hot_high_res | tempco |
+| Temperature coefficient, box method, -40 to 125 C | at most 300 ppm/C | 213 ppm/C | ff_hot_high_res | tempco |
 | Supply current | at most 30 uA at tt | 7.2 uA | tt | powerup |
-| Power-down current | at most 200 nA | 0.33 nA | ff_hot | powerdown |
-| Wake-up to within 1 % | at most 20 us | 8.9 us | ss_cold | powerdown |
-| Output sigma under mismatch | at most 12 mV | 8.4 mV | ss_hot_low_res | mismatch |
-| Pre-regulator phase margin | at least 55 deg | 85 deg | ff_hot | loop |
-| vref at tt | 1.14 to 1.26 V | 1.204 V | tt | powerup |
-| vref at every corner | 1.08 to 1.32 V | 1.108 to 1.294 V | ff_hot_high_res, ss_hot_low_res | powerup |
-| vref 20 us after a 1 us and a 1 ms ramp | 1.08 to 1.32 V | 1.108 to 1.294 V | ff_hot_high_res, ss_hot_low_res | powerup |
+| Power-down current | at most 200 nA | 0.31 nA | ff_hot | powerdown |
+| Wake-up to within 1 % | at most 20 us | 9.1 us | ss_cold | powerdown |
+| Output sigma under mismatch | at most 12 mV | 9.0 mV | ss_hot_low_res | mismatch |
+| Pre-regulator phase margin | at least 55 deg | 74.5 deg | ss_hot_low_res | loop |
+| vref at tt | 1.14 to 1.26 V | 1.207 V | tt | powerup |
+| vref at every corner | 1.08 to 1.32 V | 1.112 to 1.297 V | ff_hot_high_res, ss_hot_low_res | powerup |
+| vref 20 us after a 1 us and a 1 ms ramp | 1.08 to 1.32 V | 1.112 to 1.297 V | ff_hot_high_res, ss_hot_low_res | powerup |
 | Model against transistors, PSRR at 1 kHz | at most 3 dB | not built | | model |
 
 The project's own rows hold the operating point of the small-signal and drift benches, the vref of every mismatch sample, the loop's gain margin and the drift of a copy with every loop opened, the headroom on either side of vreg, the released start-up, the brown-out recovery, the settled vref after power-down, the core's inner nodes and the clamped ports in power-down, the positive loop through the bias, PSRR at 100 kHz and a 100 mV supply step. They are listed with the rows above in signoff/mulvref.toml, and all of them are met at the five corners. The drawn blocks have configurations of their own (signoff/mulvref_prereg.toml and signoff/mulvref_core.toml), with zero DRC errors, an LVS match and one rejection row each, and both end in SIGNOFF PASS. The pre-regulator is 35.5 by 35.8 um and the core 84.9 by 19.2 um.
