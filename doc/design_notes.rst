@@ -144,6 +144,20 @@ M4 keeps 38 to 43 % of I2 at the five corners (38 % at ss_hot_low_res). The
 extra 1.5 uA over the first cut is the third bias branch (M16) and the
 larger core current that M5r needs.
 
+Margins traded
+--------------
+
+The second arrangement gives up some of the first cut's figures at tt to hold
+every row at the five corners and the crossings:
+
+- supply current 7.2 uA against 5.7 uA, for the third bias branch (M16) and
+  the current that M5r takes from top
+- drift 95 ppm/C against 31 ppm/C, because the short M12 that brings vref
+  down to 1.20 V sits further from its zero-drift density
+- output sigma 7.1 to 9.0 mV against 4.9 to 6.0 mV, mostly from the short
+  M12 and the bias mirror M10
+- the wake time improved, 9.1 us at worst against 13.8 us
+
 Crossings
 ---------
 
