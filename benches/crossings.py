@@ -70,7 +70,7 @@ def render(order, table):
 
 
 def cell(value):
-    return "-" if value is None else f"{value:.4g}"
+    return "no value" if value is None else f"{value:.4g}"
 
 
 def main():
@@ -81,6 +81,9 @@ def main():
         print(result.stderr, end="", file=sys.stderr)
         raise SystemExit(f"signoff could not run {CONFIG}")
     order, table = read_values(VALUES)
+    missing = [f"{row} at {corner}" for corner in order for row, _ in COLUMNS if row not in table[corner]]
+    if missing:
+        print(f"no value for {len(missing)} figures, first {missing[0]}; the run log says why")
     TABLE.parent.mkdir(parents=True, exist_ok=True)
     TABLE.write_text(render(order, table))
     print(TABLE.read_text(), end="")

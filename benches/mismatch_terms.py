@@ -77,7 +77,8 @@ def copy_with_offset(cell, name):
 
 
 def vref(folder):
-    result = subprocess.run(["signoff", "sim", CONFIG, "psrr", "--corner", "tt"],
+    # Every block from its netlist, since a drawn block's offset or R1 would not reach its layout.
+    result = subprocess.run(["signoff", "sim", CONFIG, "psrr", "--corner", "tt", "--schematic"],
                             cwd=folder, capture_output=True, text=True)
     if result.returncode != 0:
         raise SystemExit(f"psrr failed in {folder.name}:\n{result.stdout}{result.stderr}")

@@ -22,8 +22,7 @@ cload vref 0 2p
 set num_threads=1
 op
 let vref_op_v = v(vref)
-let vreg_op_v = v(xdut.vreg)
-print vref_op_v vreg_op_v
+print vref_op_v
 
 ac dec 20 1 10meg
 let vreg_db = db(v(xdut.vreg)/v(vdd))

@@ -8,7 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "r1scan"
 CONFIG = "signoff/mulvref.toml"
-LEG = re.compile(r"^(xr1[abc] .* sky130_fd_pr__res_high_po w=\S+ l=)(\S+)", re.M)
+LEG = re.compile(r"^(xr1[a-z] .* sky130_fd_pr__res_high_po w=\S+ l=)(\S+)", re.M)
+LEGS = 2
 
 # R1 SCALES
 # 1.01 gives the sensitivity of vref to the bias current, 0.85 and 1.15 the drift at the res spread.
@@ -17,8 +18,8 @@ SCALES = (0.85, 1.0, 1.01, 1.15)
 
 def scale_legs(text, scale):
     scaled, count = LEG.subn(lambda match: f"{match.group(1)}{float(match.group(2)) * scale:.4g}", text)
-    if count != 3:
-        raise ValueError(f"expected three R1 legs, found {count}")
+    if count != LEGS:
+        raise ValueError(f"expected {LEGS} R1 legs, found {count}")
     return scaled
 
 
@@ -41,7 +42,8 @@ def copy_with_r1(scale):
 
 
 def figure(folder, bench, name):
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt"],
+    # Every block from its netlist, so the scan compares with the schematic runs.
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--schematic"],
                             cwd=folder, capture_output=True, text=True)
     if result.returncode != 0:
         raise SystemExit(f"{bench} failed in {folder.name}:\n{result.stdout}{result.stderr}")

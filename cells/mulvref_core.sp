@@ -15,7 +15,7 @@ xm15 vref vref top top sky130_fd_pr__pfet_g5v0d10v5 w=1 l=14 ad=0.5 as=0.5 pd=3 
 xm14 vss vss vref vref sky130_fd_pr__pfet_g5v0d10v5 w=1 l=14 ad=0.5 as=0.5 pd=3 ps=3 $ L 14 um, so the divider current charges the 2 pF load within the wake time
 
 * POWER-DOWN CLAMPS
-xm17 top pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xm18 mid pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xm17 top pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ minimum switch, only the leakage of the core nodes to hold
+xm18 mid pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ the same for mid
 
 .ends mulvref_core

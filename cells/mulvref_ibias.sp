@@ -5,7 +5,7 @@
 * Two units make M7 and sixteen make M8. Weak inversion sets I1 R1 to n kT/q ln 8, so Ib goes as 1/R1 and not as 1/(mu Cox R1^2).
 xm7a vbw vbw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=8 as=8 pd=33 ps=33 $ W/L of 4 at 0.27 uA a unit, gm/ID near 18
 xm7b vbw vbw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=8 as=8 pd=33 ps=33
-xm8a vbp vbw nr vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=8 as=8 pd=33 ps=33
+xm8a vbp vbw nr vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=8 as=8 pd=33 ps=33 $ sixteen units, eight times M7
 xm8b vbp vbw nr vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=8 as=8 pd=33 ps=33
 xm8c vbp vbw nr vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=8 as=8 pd=33 ps=33
 xm8d vbp vbw nr vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=8 as=8 pd=33 ps=33
@@ -28,7 +28,7 @@ xr1b nr1 vss vss sky130_fd_pr__res_high_po w=0.69 l=158
 
 * PMOS MIRROR FROM VREG
 xm9 vbw vbp vreg vreg sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=10 as=10 pd=41 ps=41 $ vbp unit at gm/ID near 14, so a copy saturates at about 0.14 V
-xm10 vbp vbp vreg vreg sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=10 as=10 pd=41 ps=41
+xm10 vbp vbp vreg vreg sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=10 as=10 pd=41 ps=41 $ diode of the vbp mirror, the largest mismatch term; a larger area would slow the wake
 
 * VBN FOR THE LONG MIRRORS
 xm9n vbn vbp vreg vreg sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=10 as=10 pd=41 ps=41 $ one vbp unit into the vbn diode

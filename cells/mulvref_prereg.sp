@@ -2,8 +2,8 @@
 .subckt mulvref_prereg vdd vss vbn top vset ng nb vfb vreg
 
 * MIRROR FROM VDD, 1:8
-xm1 ng ng vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21 $ weak inversion, so M2 saturates at about 4 kT/q
-xm2a vreg ng vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21
+xm1 ng ng vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21 $ W/L of 5 at 0.8 uA, so M2 saturates at about 0.13 V at 125 C
+xm2a vreg ng vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21 $ eight copies of M1, 6.4 uA of I2 at tt
 xm2b vreg ng vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21
 xm2c vreg ng vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21
 xm2d vreg ng vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21
@@ -18,11 +18,11 @@ xm3b ng vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=
 xm3c ng vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=3
 
 * SET POINT FROM THE CORE TOP NODE
-xm5r vset vset top top sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd=7 ps=7
+xm5r vset vset top top sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd=7 ps=7 $ L 0.5 um, whose threshold sits about 0.1 V below M5's at L 1 um, so vreg clears top by 0.15 to 0.23 V at every corner
 xm5s vset vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=3 $ one vbn unit
 
 * SUPER SOURCE FOLLOWER
-xm5 nb vset vfb vfb sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=1 ad=0.6 as=0.6 pd=3.4 ps=3.4
+xm5 nb vset vfb vfb sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=1 ad=0.6 as=0.6 pd=3.4 ps=3.4 $ at about twice M5r's density; its well at its source
 xm6a nb vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=3 $ two vbn units
 xm6b nb vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=3
 xm4 vreg nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9 $ short shunt for gm4

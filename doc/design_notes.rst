@@ -852,8 +852,31 @@ Supply step (``step``, five corners): vdd steps by 100 mV in 10 ns away from
 the nearer end of its range and back. vref moves by at most 0.17 mV and is
 back within 0.1 mV in under 0.1 us.
 
-The R1 scan of the first cut (``make r1scan``) has not been run again on the
-second arrangement.
+R1 scan (``make r1scan``, tempco at tt on the schematic with the R1 legs
+scaled):
+
+.. list-table::
+   :header-rows: 1
+
+   * - R1 scale
+     - vref at 27 C
+     - Drift
+   * - 0.85
+     - 1.2367 V
+     - 16 ppm/C
+   * - 1.00
+     - 1.2039 V
+     - 95 ppm/C
+   * - 1.01
+     - 1.2020 V
+     - 102 ppm/C
+   * - 1.15
+     - 1.1775 V
+     - 183 ppm/C
+
+vref now moves by -0.19 V for each unit of ln(R1), against -0.34 V in the
+first cut, and the res spread of the kit moves it by +33 and -26 mV, against
++60 and -43 mV.
 
 Still open
 ----------

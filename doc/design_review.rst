@@ -184,8 +184,8 @@ Plan review findings
      - tempco at the three corners, judged by ``tc``. tt runs with R1 scaled
        by 0.85 and by 1.15.
      - ``tc`` is met at five corners, 217 ppm/C at worst (ff_hot_high_res).
-       The R1 scan, run on the first cut only, gave 213 ppm/C for
-       R1 scaled by 0.85 and 209 ppm/C for 1.15.
+       The R1 scan at tt gives 16 ppm/C for R1 scaled by 0.85 and
+       183 ppm/C for 1.15 (first cut: 213 and 209 ppm/C).
    * - DR11
      - Three or four direct paths at about -85 dB each add with the main path
        to about -69 dB, which leaves 3 to 4 dB of margin rather than 10, and

@@ -346,3 +346,37 @@ def mim(cell, x, y, width, length):
     marked = bound(plate, strap, grow((landing, middle, landing, middle), pad))
     return Device({"top": terminal("met2", (landing, middle)), "bottom": terminal("met2", (bottom, middle))},
                   to_um(marked))
+
+
+# BLOCK HELPERS
+WELL_TAP_GAP = 0.6
+
+
+def metal(x, y, layer="met1"):
+    return Terminal(layer, round(x, 3), round(y, 3))
+
+
+def route(cell, *points, layer="met1"):
+    """wire() through Terminals and (x, y) points, the points rounded to the 1 nm grid."""
+    wire(cell, [point if isinstance(point, Terminal) else (round(point[0], 3), round(point[1], 3))
+                for point in points], layer)
+
+
+def diode(cell, device):
+    """Gate joined to drain on met1, above the diffusion."""
+    gate, drain = device.terminals["gate"], device.terminals["drain"]
+    route(cell, gate, (drain.x, gate.y), drain)
+
+
+def well_tap(cell, device, right=None):
+    """An ntap under a PMOS, close enough that its well merges with the device's."""
+    left = device.diffusion[0]
+    return ntap(cell, left, device.diffusion[1] - WELL_TAP_GAP - TAP_WIDTH / 1000,
+                (right or device.diffusion[2]) - left)
+
+
+def ground_tap(cell, device, right=None):
+    """A ptap under an NMOS, its marker touching the device's."""
+    left = device.diffusion[0]
+    return ptap(cell, left, device.box[1] - MARKER_ENCLOSURE / 1000 - TAP_WIDTH / 1000,
+                (right or device.diffusion[2]) - left)

@@ -1,9 +1,9 @@
+import functools
 import pathlib
 
 import gdstk
 
 import devices
-from devices import Terminal
 
 # SIZES
 M11 = dict(width=20, length=8, fingers=2)
@@ -16,7 +16,6 @@ M18 = dict(width=1, length=0.5)
 
 # SPACING
 TAP = devices.TAP_WIDTH / 1000
-WELL_TAP_GAP = 0.6
 SAME_WELL = 0.64
 OTHER_WELL = 2.8
 WELL_TO_NMOS = 2.5
@@ -30,25 +29,11 @@ OUTPUT = pathlib.Path(__file__).resolve().parents[1] / "build" / "gds" / "mulvre
 library = gdstk.Library(unit=1e-6, precision=1e-9)
 cell = library.new_cell("mulvref_core")
 
-
-def metal(x, y, layer="met1"):
-    return Terminal(layer, round(x, 3), round(y, 3))
-
-
-def wire(*points, layer="met1"):
-    devices.wire(cell, [point if isinstance(point, Terminal) else (round(point[0], 3), round(point[1], 3))
-                        for point in points], layer)
-
-
-def diode(device):
-    """Gate joined to drain on met1, above the diffusion."""
-    gate, drain = device.terminals["gate"], device.terminals["drain"]
-    wire(gate, (drain.x, gate.y), drain)
-
-
-def well_tap(device, right=None):
-    left = device.diffusion[0]
-    return devices.ntap(cell, left, device.diffusion[1] - WELL_TAP_GAP - TAP, (right or device.diffusion[2]) - left)
+metal = devices.metal
+wire = functools.partial(devices.route, cell)
+diode = functools.partial(devices.diode, cell)
+well_tap = functools.partial(devices.well_tap, cell)
+ground_tap = functools.partial(devices.ground_tap, cell)
 
 
 def right_of(device, gap):
@@ -61,8 +46,7 @@ m12_tap = well_tap(m12)
 m13 = devices.nfet(cell, right_of(m12, WELL_TO_NMOS), 0, **M13)
 m18 = devices.nfet(cell, right_of(m13, NMOS_GAP), 0, **M18)
 m17 = devices.nfet(cell, right_of(m18, NMOS_GAP), 0, **M17)
-ground = devices.ptap(cell, m13.diffusion[0], m13.box[1] - devices.MARKER_ENCLOSURE / 1000 - TAP,
-                      m17.diffusion[2] - m13.diffusion[0])
+ground = ground_tap(m13, m17.diffusion[2])
 
 m11 = []
 x = right_of(m17, WELL_TO_NMOS)

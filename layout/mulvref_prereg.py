@@ -1,9 +1,9 @@
+import functools
 import pathlib
 
 import gdstk
 
 import devices
-from devices import Terminal
 
 # SIZES
 M1 = dict(width=10, length=2)
@@ -18,7 +18,6 @@ CC = dict(width=5, length=5)
 
 # SPACING
 TAP = devices.TAP_WIDTH / 1000
-WELL_TAP_GAP = 0.6
 SAME_WELL = 0.64
 ROW_PITCH = 3.6
 RIGHT = 23.0
@@ -31,30 +30,11 @@ OUTPUT = pathlib.Path(__file__).resolve().parents[1] / "build" / "gds" / "mulvre
 library = gdstk.Library(unit=1e-6, precision=1e-9)
 cell = library.new_cell("mulvref_prereg")
 
-
-def metal(x, y, layer="met1"):
-    return Terminal(layer, round(x, 3), round(y, 3))
-
-
-def wire(*points, layer="met1"):
-    devices.wire(cell, [point if isinstance(point, Terminal) else (round(point[0], 3), round(point[1], 3))
-                        for point in points], layer)
-
-
-def diode(device):
-    gate, drain = device.terminals["gate"], device.terminals["drain"]
-    wire(gate, (drain.x, gate.y), drain)
-
-
-def well_tap(device, right=None):
-    left = device.diffusion[0]
-    return devices.ntap(cell, left, device.diffusion[1] - WELL_TAP_GAP - TAP, (right or device.diffusion[2]) - left)
-
-
-def ground_tap(device, right=None):
-    left = device.diffusion[0]
-    return devices.ptap(cell, left, device.box[1] - devices.MARKER_ENCLOSURE / 1000 - TAP,
-                        (right or device.diffusion[2]) - left)
+metal = devices.metal
+wire = functools.partial(devices.route, cell)
+diode = functools.partial(devices.diode, cell)
+well_tap = functools.partial(devices.well_tap, cell)
+ground_tap = functools.partial(devices.ground_tap, cell)
 
 
 # VBN SINKS

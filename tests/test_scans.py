@@ -18,8 +18,7 @@ terms = load("mismatch_terms")
 
 IBIAS = """* R1
 xr1a nr nr1 vss sky130_fd_pr__res_high_po w=0.69 l=158 $ note
-xr1b nr1 nr2 vss sky130_fd_pr__res_high_po w=0.69 l=158
-xr1c nr2 vss vss sky130_fd_pr__res_high_po w=0.69 l=158
+xr1b nr1 vss vss sky130_fd_pr__res_high_po w=0.69 l=158
 """
 
 CORE = """xm12 mid mid top top sky130_fd_pr__pfet_g5v0d10v5 w=3 l=8 ad=1.5 as=1.5 pd=7 ps=7 $ note
@@ -31,14 +30,14 @@ cw_top top vss 15f
 # R1 SCAN
 def test_legs_scaled():
     scaled = r1scan.scale_legs(IBIAS, 1.15)
-    assert scaled.count("l=181.7") == 3
+    assert scaled.count("l=181.7") == 2
     assert "l=158" not in scaled
     assert "$ note" in scaled
 
 
 def test_legs_missing_fail():
-    with pytest.raises(ValueError, match="three R1 legs"):
-        r1scan.scale_legs(IBIAS.replace("xr1c", "xr9c"), 1.01)
+    with pytest.raises(ValueError, match="2 R1 legs"):
+        r1scan.scale_legs(IBIAS.replace("xr1b", "xr9b"), 1.01)
 
 
 def test_figure_parsed():

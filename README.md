@@ -61,7 +61,7 @@ The project's own rows hold the operating point of the small-signal and drift be
 
 The crossings of the ranges (`make crossings`, 27 cases beyond the five corners, on the schematic) meet every row but the model's. Their table is in doc/design_notes.rst.
 
-The full table, with least and greatest figures, is written to build/signoff/mulvref/spec/table.md by each run. The plots powerup.png, psrr.png, tempco.png and powerdown.png in doc/ are made by `make plots` (doc/plots.py) at tt, and were last made for the first cut; the layout pictures are made by `klayout -zz -r layout/snapshot.py`.
+The full table, with least and greatest figures, is written to build/signoff/mulvref/spec/table.md by each run. The plots powerup.png, psrr.png, tempco.png and powerdown.png in doc/ are made by `make plots` (doc/plots.py) at tt from the circuit as committed, with the drawn blocks extracted; the layout pictures are made by `klayout -zz -r layout/snapshot.py`.
 
 ## Sign-off
 
