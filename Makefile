@@ -2,7 +2,7 @@ CONFIG := signoff/mulvref.toml
 BENCHES := powerup psrr tempco powerdown loop step
 PYTHON ?= python3
 
-.PHONY: all tools test unit layout signoff gmid crossings r1scan mismatch-terms plots clean
+.PHONY: all tools test unit layout signoff gmid crossings model-sweep r1scan mismatch-terms plots clean
 
 all: tools
 	@for bench in $(BENCHES); do \
@@ -36,8 +36,11 @@ gmid: tools
 	$(PYTHON) benches/gmid/tables.py
 	$(PYTHON) benches/gmid/headroom.py
 
-crossings: tools
+crossings: tools layout
 	$(PYTHON) benches/crossings.py
+
+model-sweep: tools layout
+	$(PYTHON) model/sweep.py
 
 r1scan: tools
 	$(PYTHON) benches/r1scan.py

@@ -39,6 +39,16 @@ let headroom_v = vdd_v - vreg_v
 let top_margin_v = vreg_v - top_v
 print idd_ua headroom_v top_margin_v
 
+* START-UP TIME, FROM THE END OF THE RAMP TO THE LAST ENTRY INTO THE 1 % BAND
+* An entry before the ramp ends counts as zero.
+let band = abs(v(vref) - vref_v) - 0.01*vref_v
+meas tran t_band when band=0 cross=last from=0 to=t_settled
+let t_start_us = (t_band - ramp)*1e6
+if t_start_us < 0
+  let t_start_us = 0
+end
+print t_start_us
+
 * BROWN-OUT RECOVERY
 let t_back = tdip + 1m + 1u + 20u
 meas tran vref_brownout_v find v(vref) at=t_back

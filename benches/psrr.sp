@@ -26,6 +26,7 @@ let rejection_db = db(v(vref)/v(vdd))
 let vreg_db = db(v(xdut.vreg)/v(vdd))
 meas ac psrr_1k_db find rejection_db at=1k
 meas ac psrr_100k_db find rejection_db at=100k
+meas ac psrr_1meg_db find rejection_db at=1meg
 meas ac psrr_dc_db find rejection_db at=1
 meas ac vreg_1k_db find vreg_db at=1k
 .endc

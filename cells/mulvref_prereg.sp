@@ -2,15 +2,15 @@
 .subckt mulvref_prereg vdd vss vbn top vset ng nb vfb vreg
 
 * MIRROR FROM VDD, 1:8
-xm1 ng ng vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21 $ W/L of 5 at 0.8 uA, so M2 saturates at about 0.13 V at 125 C
-xm2a vreg ng vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21 $ eight copies of M1, 6.4 uA of I2 at tt
-xm2b vreg ng vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21
-xm2c vreg ng vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21
-xm2d vreg ng vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21
-xm2e vreg ng vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21
-xm2f vreg ng vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21
-xm2g vreg ng vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21
-xm2h vreg ng vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21
+xm1 ng ng vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41 $ W/L of 10 at 0.8 uA, so M2 is in weak inversion and its gds stays low with 0.19 V across it at ss and 125 C
+xm2a vreg ng vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41 $ eight copies of M1, 6.4 uA of I2 at tt; drawn in two fingers
+xm2b vreg ng vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+xm2c vreg ng vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+xm2d vreg ng vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+xm2e vreg ng vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+xm2f vreg ng vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+xm2g vreg ng vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+xm2h vreg ng vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
 
 * MIRROR INPUT
 xm3a ng vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=3 $ three vbn units at L 20 um, so 8 gds3 stays under gds2

@@ -79,9 +79,10 @@ Plan review findings
        model.
      - psrr at the three corners, judged by ``psrr_1k``, and the model row
        ``model_psrr``.
-     - Fixed by length. ``psrr_1k`` is met at all three corners on the
-       schematic. A one-off operating point at tt gives N gds3 / gds2 = 0.07.
-       The model row is pending with the model.
+     - Fixed by length. The model bench splits vdd to vreg into its terms at
+       every corner: N gds3 is 19 nS against 0.66 uS for gds2 at tt (2.8 %)
+       and 26 nS against 2.7 uS at ss_hot_low_res. ``model_psrr`` is met at
+       the five corners and the crossings.
    * - DR4
      - Extraction renumbers a block's devices, so a deck or model that reads
        a device vector such as ``@m...[gm]`` stops with an error. ``psrr_1k``,
@@ -93,9 +94,10 @@ Plan review findings
        from an AC current injected at vreg.
      - psrr and the model through ``signoff run`` with the first prereg
        layout in place.
-     - Fixed for the benches: they read no device vectors, and every row
-       runs with the drawn prereg and core extracted. The model is not
-       built.
+     - Fixed. The benches and the model bench read no device vectors, and
+       every row runs with the drawn prereg and core extracted. The model's
+       terms come from held and driven ports of copies of the macro, its
+       closed-loop impedance from an AC current injected at vreg.
    * - DR5
      - In the zero-current state at ss_cold, capacitive dividers from vdd to
        vreg and from the dead core into the 2 pF load give about -85 dB at
@@ -107,8 +109,9 @@ Plan review findings
        ``idd_op_ua`` at 2.8 uA or more, half its 5.7 uA at tt.
      - ``psrr_op``, ``psrr_op_current``, ``loop_op`` and ``loop_op_current`` at every corner, and
        likewise ``tempco_op`` for the drift sweep and ``mismatch_level``, which
-       holds every mismatch sample inside 1.08 to 1.32 V. The model's own
-       operating-point row comes with the model.
+       holds every mismatch sample inside 1.08 to 1.32 V. The model bench
+       prints the operating point that its copies are held at, judged by
+       ``model_op``.
      - Fixed for psrr and loop. The planted fault disables the start-up's vbn
        injector and must fail the powerup rows. That it also fails the
        operating-point rows, as the review asked, has not been shown.
@@ -235,8 +238,12 @@ Nothing was simulated at that reading.
      - A direct-path term measured with vreg held quiet in AC, vreg to vref
        from a run that drives vreg alone, and ``psrr_error_db`` taken as an
        absolute difference.
-     - ``model_psrr``, once the model and its bench exist.
-     - Not built yet. Listed in ``signoff/pending`` with the model.
+     - ``model_psrr`` at the five corners, and ``model_psrr_10k`` and
+       ``model_psrr_100k``.
+     - Fixed. H_d comes from a copy with vreg held, H_rv from a copy whose
+       vreg is driven by its holding source alone, and ``psrr_error_db`` is
+       the absolute difference. The error is 0.32 dB at worst at 1 kHz over
+       the corners and crossings.
    * - R3
      - The core's inner nodes floated in power-down, because the pd clamps
        reached only the block's ports.

@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/mulvref.toml"
 WORK = ROOT / "build" / "plots"
-NOTE = "made by doc/plots.py from signoff sim at {corner}, schematic"
+NOTE = "doc/plots.py, signoff sim at {corner}, pre-regulator and core extracted"
 
 # WHAT EACH PLOT WRITES OUT
 PLOTS = {
@@ -45,9 +45,23 @@ def rerun(bench, corner, vectors):
     return data
 
 
-def finish(figure, axis, name, corner):
+def model_curves(corner):
+    """Run the model bench once through signoff and read the curves that it writes."""
+    subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner],
+                   cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    source = ROOT / "build" / "signoff" / "mulvref.sim.model" / "spec" / "model" / corner
+    curves = {}
+    for name in ("model_psrr", "model_noise"):
+        data = np.loadtxt(source / f"{name}.csv", delimiter=",", skiprows=1)
+        if data.ndim != 2 or len(data) < 10:
+            raise SystemExit(f"model at {corner}: no {name} curve written")
+        curves[name] = data
+    return curves
+
+
+def finish(figure, axis, name, corner, note=NOTE):
     axis.grid(True, alpha=0.3)
-    figure.text(0.99, 0.01, NOTE.format(corner=corner), ha="right", fontsize=7, color="gray")
+    figure.text(0.99, 0.01, note.format(corner=corner), ha="right", fontsize=7, color="gray")
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / f"{name}.png", dpi=90)
     plt.close(figure)
@@ -74,28 +88,42 @@ def main():
               "Power-up from a 10 us ramp, then a 1 ms brown-out to 0.5 V")
     time_plot("powerdown", corner, ("pd", "vreg", "vref"), "Power-down from 100 us to 300 us")
 
-    # SUPPLY REJECTION
-    data = rerun("psrr", corner, PLOTS["psrr"])
+    # SUPPLY REJECTION, TRANSISTORS AND MODEL
     figure, axis = plt.subplots(figsize=(7, 3.6))
-    axis.semilogx(data[:, 0], data[:, 1], label="vref / vdd pin")
-    axis.semilogx(data[:, 2], data[:, 3], label="vreg / vdd pin")
-    axis.plot([1e3], [-65], "rv", label="limit at 1 kHz, -65 dB")
+    for name, colour in (("tt", "C0"), ("ss_hot_low_res", "C3")):
+        data = rerun("psrr", name, PLOTS["psrr"])
+        axis.semilogx(data[:, 0], data[:, 1], color=colour, label=f"vref / vdd pin, {name}")
+        model = model_curves(name)["model_psrr"]
+        axis.semilogx(model[:, 0], model[:, 2], color=colour, linestyle="--", label=f"model, {name}")
+    axis.plot([1e3], [-65], "kv", label="limit at 1 kHz, -65 dB")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("dB")
     axis.set_title("Supply rejection, 10 ohm and 1 nH source, 2 pF load")
-    axis.legend(loc="lower right")
-    finish(figure, axis, "psrr", corner)
+    axis.legend(loc="upper left", fontsize=8)
+    finish(figure, axis, "psrr", "tt and ss_hot_low_res",
+           NOTE + ", dashed: model")
+
+    # OUTPUT NOISE, MODEL AND .NOISE
+    figure, axis = plt.subplots(figsize=(7, 3.6))
+    noise = model_curves(corner)["model_noise"]
+    axis.loglog(noise[:, 0], noise[:, 1] * 1e9, label=".noise of the whole macro")
+    axis.loglog(noise[:, 0], noise[:, 2] * 1e9, linestyle="--", label="model, block .noise referred to vref")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("nV/rtHz")
+    axis.set_title("Noise density at vref")
+    axis.legend(loc="upper right")
+    finish(figure, axis, "noise", corner)
 
     # DRIFT
     figure, axis = plt.subplots(figsize=(7, 3.6))
-    for name in ("tt", "ss_cold", "ff_hot"):
+    for name in ("tt", "ss_cold", "ff_hot", "ss_hot_low_res", "ff_hot_high_res"):
         data = rerun("tempco", name, PLOTS["tempco"])
         axis.plot(data[:, 0], data[:, 1], label=name)
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("vref (V)")
-    axis.set_title("vref against temperature at the three corners")
-    axis.legend()
-    finish(figure, axis, "tempco", "tt, ss_cold and ff_hot")
+    axis.set_title("vref against temperature at the five corners")
+    axis.legend(fontsize=8)
+    finish(figure, axis, "tempco", "the five corners")
     return 0
 
 

@@ -6,8 +6,8 @@ import gdstk
 import devices
 
 # SIZES
-M1 = dict(width=10, length=2)
-M2 = dict(width=10, length=2)
+M1 = dict(width=20, length=2, fingers=2)
+M2 = dict(width=20, length=2, fingers=2)
 M3 = dict(width=1, length=20)
 M4 = dict(width=4, length=1)
 M5 = dict(width=1.2, length=1)

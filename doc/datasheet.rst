@@ -1,0 +1,294 @@
+mulvref datasheet
+=================
+
+mulvref is an all-MOS voltage reference for SKY130 that gives about 1.20 V
+from the 3.0 to 3.6 V I/O rail. It is meant to feed the reference inputs of
+on-die LDOs beside switching logic, so supply rejection comes first. A
+super-source-follower pre-regulator makes a quiet rail, vreg, about 0.2 V
+above the core's top node. A beta-multiplier bias in weak inversion and a
+core that halves the sum of one NMOS and one PMOS gate voltage run from
+vreg. Every device is a g5v0d10v5 MOS, except R1 of the bias (res_high_po)
+and the Miller capacitor (cap_mim_m3_1). The output is untrimmed.
+
+Every figure below names the run that made it. "Extracted" means the
+pre-regulator and the core simulated from their layouts (capacitance only)
+with the bias, start-up and power-down switches as schematic netlists with
+estimated wire loads. "Model" means model/mulvref_model.py with its terms
+measured at the same corner. The bias, start-up and power-down switches are
+not drawn yet.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+    vdd ──┬───────────────────┬──────────────────────┐
+          │                   │                      │
+       start-up ─vbn,vbw──► pre-regulator         power-down ◄── pd
+          │ lifts vref        │ vreg                 switches
+          │                   ├─────────┐
+          │                   ▼         ▼
+          │                 bias ─vbp─► core ──► vref (2 pF)
+          │                   │         │
+          └───────────────────┘         └─ top, back to the pre-regulator's set point
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd
+     - supply
+     - 3.0 to 3.6 V
+     - I/O rail, the only supply
+   * - vss
+     - ground
+     - 0 V
+     - ground and substrate
+   * - pd
+     - input
+     - vdd logic
+     - high powers the macro down and pulls vreg and vref to vss
+   * - vref
+     - output
+     - 1.207 V at tt
+     - reference voltage, for a capacitive load of 2 pF and no DC load
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply vdd
+     - 3.0 to 3.6 V, verified through 10 ohm and 1 nH
+   * - Temperature
+     - -40 to 125 C
+   * - Load on vref
+     - 2 pF, no DC current
+   * - pd, high
+     - vdd, as run; the threshold of the pd inverter has not been characterised
+   * - pd, low
+     - vss, as run
+
+Electrical characteristics
+--------------------------
+
+The typical column is the tt corner (3.3 V, 27 C). The five corners are tt,
+ss_cold (ss, 3.0 V, -40 C, high res and cap), ff_hot (ff, 3.6 V, 125 C, low
+res and cap), ss_hot_low_res (ss, 3.0 V, 125 C, low res and cap) and
+ff_hot_high_res (ff, 3.0 V, 125 C, high res and cap), from ``signoff run
+signoff/mulvref.toml``. The crossings are the 27 further cases of ``make
+crossings`` (sf and fs at both temperature ends and both supplies, res and
+cap against every process at both ends, ss cold at 3.6 V and ff hot at
+3.0 V). Every figure is extracted unless the source column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 22 22 20
+
+   * - Parameter
+     - Typical
+     - Worst, five corners
+     - Worst, with crossings
+     - Bench, source
+   * - vref
+     - 1.207 V
+     - 1.112 to 1.297 V
+     - 1.112 to 1.297 V
+     - powerup
+   * - vref sigma, mismatch (30 samples a corner)
+     - 6.1 mV
+     - 6.5 mV (ss_hot_low_res)
+     - not run
+     - mismatch
+   * - vref of any mismatch sample
+     -
+     - 1.101 to 1.310 V
+     - not run
+     - mismatch
+   * - Drift, box method, -40 to 125 C
+     - 92 ppm/C
+     - 213 ppm/C (ff_hot_high_res)
+     - 213 ppm/C
+     - tempco; the model gives 93 and 213 ppm/C
+   * - Supply current
+     - 7.2 uA
+     - 10.7 uA (ff_hot, small-signal operating point)
+     - 10.7 uA
+     - powerup at tt, psrr elsewhere
+   * - Power-down current
+     - 0.09 nA
+     - 0.33 nA (ff_hot)
+     - 0.40 nA (sf, 125 C, 3.6 V)
+     - powerdown
+   * - Wake-up, pd release to 1 % of final
+     - 5.9 us
+     - 8.5 us (ss_cold)
+     - 15.5 us (sf, -40 C, 3.0 V, high res)
+     - powerdown
+   * - Start-up, end of a 10 us ramp to 1 % of final
+     - 4.3 us
+     - 6.8 us (ss_cold)
+     - 12.9 us (sf, -40 C, 3.0 V, high res)
+     - powerup
+   * - PSRR at DC (1 Hz)
+     - -103.6 dB
+     - -83.1 dB (ss_hot_low_res)
+     - -83.1 dB
+     - psrr
+   * - PSRR at 1 kHz
+     - -103.6 dB
+     - -83.1 dB (ss_hot_low_res)
+     - -83.1 dB
+     - psrr; the model is within 0.32 dB
+   * - PSRR at 100 kHz
+     - -89.1 dB
+     - -84.3 dB (ss_hot_low_res)
+     - -84.3 dB
+     - psrr; the model is within 0.83 dB
+   * - PSRR at 1 MHz
+     - -63.2 dB
+     - -55.6 dB (ss_hot_low_res)
+     - -54.0 dB (ss, 125 C, high res)
+     - psrr
+   * - Noise density at 1 kHz
+     - 352 nV/rtHz
+     - 447 nV/rtHz (ss_hot_low_res)
+     - 447 nV/rtHz
+     - model bench, .noise of the macro; the model is within 0.53 dB
+   * - Noise, 0.1 to 10 Hz
+     - 11.6 uV rms
+     - 14.8 uV rms (ss_hot_low_res)
+     - 14.8 uV rms
+     - model bench, .noise of the macro integrated
+   * - Noise, 10 Hz to 100 kHz
+     - 71 uV rms
+     - 92 uV rms (ss_hot_low_res)
+     - 92 uV rms
+     - model bench, .noise of the macro integrated
+   * - vref output resistance at DC
+     - 0.91 Mohm
+     - 1.22 Mohm (ss_cold)
+     - 1.91 Mohm (sf, -40 C, 3.0 V, high res)
+     - model bench, current into vref
+   * - Pre-regulator phase margin
+     - 96 deg
+     - 72 deg (ss_hot_low_res)
+     - 62 deg (ss, 125 C, high res)
+     - loop
+   * - Pre-regulator gain margin
+     - 22.8 dB
+     - 22.2 dB (ss_cold)
+     - 21.6 dB (fs, -40 C, high res)
+     - loop
+   * - vref after a 100 mV step on vdd in 10 ns
+     - 0.14 mV
+     - 0.20 mV (ss_hot_low_res)
+     - 0.20 mV
+     - step
+   * - Area, pre-regulator
+     - 49.98 by 35.82 um
+     -
+     -
+     - layout/mulvref_prereg.py
+   * - Area, core
+     - 84.94 by 19.20 um
+     -
+     -
+     - layout/mulvref_core.py
+
+The power-down current is the vdd current 150 to 200 us after pd rises,
+including the leakage of every clamp. The supply current at the other
+corners is that of the small-signal benches' operating point, which the
+rows ``psrr_op_current`` and ``loop_op_current`` hold at 3.6 uA or more.
+The mismatch rows are run at the five corners only.
+
+Curves
+------
+
+Made by ``make plots`` (doc/plots.py) from the circuit as committed, with the
+pre-regulator and the core extracted.
+
+.. figure:: psrr.png
+
+   vref over the vdd pin at tt and ss_hot_low_res, transistors (solid) and
+   model (dashed). The peak near 2 MHz lies above the pre-regulator's
+   crossover, where the supply reaches vreg through M2 unregulated.
+
+.. figure:: noise.png
+
+   Noise density at vref at tt, the macro's .noise and the model. Above
+   about 200 kHz the model reads low (see the design notes), so the figures
+   above use the macro's .noise.
+
+.. figure:: tempco.png
+
+   vref against temperature at the process, supply and passives of the five
+   corners.
+
+.. figure:: powerup.png
+
+   Power-up from a 10 us ramp at tt, then a 1 ms brown-out to 0.5 V.
+
+.. figure:: powerdown.png
+
+   Power-down from 100 to 300 us at tt, and the wake-up after it.
+
+.. figure:: mulvref_prereg_layout.png
+
+   Pre-regulator layout, M1 in the middle of the eight M2 units at the top.
+
+.. figure:: mulvref_core_layout.png
+
+   Core layout.
+
+Application notes
+-----------------
+
+pd input
+   pd is a vdd-level input with no internal pull-down, and it must never float.
+   A 1.8 V controller needs a level shifter. With pd high, vreg, vref and the
+   bias nodes are held at vss and the macro draws under 0.4 nA. After pd
+   falls, vref is within 1 % of its final value in 15.5 us at worst.
+
+Load on vref
+   vref is a high-impedance node (0.7 to 1.9 Mohm at DC over the corners and
+   crossings), so it must drive MOS gates only. A DC load of 1 nA moves vref
+   by up to 1.9 mV. Every figure above is for 2 pF. A larger capacitance
+   slows the wake-up and the start-up, since the divider charges the load at
+   its own current, and it has not been simulated.
+
+Supply
+   The rows were run with vdd fed through 10 ohm and 1 nH. Rejection is best
+   below 10 kHz. Above the pre-regulator's crossover (2 to 8 MHz) it falls to
+   about -45 dB near 2 MHz at ss and 125 C, so ripple there should be
+   filtered at the supply pin. The headroom vdd - vreg is 0.19 V at ss,
+   125 C and 3.0 V, which is the corner that sets every PSRR figure.
+
+Around the macro
+   The direct coupling from vdd to vref, about 0.1 fF in the macro, already
+   sets PSRR above about 10 kHz. A signal or supply wire routed over vref or
+   the core must not add coupling of that order, so vref should be shielded
+   by vss on its way to the LDOs. vss is the only ground, and it is also the
+   substrate tap of every block.
+
+Rows not met
+------------
+
+Every row of the specification, the stretch row PSRR at DC among them, and
+every project row is met at the five corners and the crossings. Not yet done:
+
+- The bias, the start-up and the power-down switches are schematic netlists,
+  so the macro has no full layout and no total area.
+- Mismatch is run at the five corners and not at the crossings.
+- The noise model reads low above about 200 kHz, by about 8 dB at 1 MHz.
+- The phase margin is from the transistors only. The model's loop gain is
+  not accurate enough near its crossover to give it.

@@ -40,35 +40,36 @@ The pre-regulator and the core are drawn by gdstk scripts in layout/ and every r
 
 ## Results
 
-The table gives the worst figure of `signoff run signoff/mulvref.toml` over its five corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high res and cap), ff_hot (ff, 3.6 V, 125 C, low res and cap), ss_hot_low_res (ss, 3.0 V, 125 C, low res and cap) and ff_hot_high_res (ff, 3.0 V, 125 C, high res and cap). The pre-regulator and the core are extracted from their layouts (capacitance only), the other blocks are schematic, so signoff labels the rows as met on the schematic. The mismatch rows take 30 fixed-seed samples at each corner. The tightest project row is the mismatch sample window, whose highest sample is 1.313 V at ss_hot_low_res against 1.32 V.
+The table gives the worst figure of `signoff run signoff/mulvref.toml` over its five corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high res and cap), ff_hot (ff, 3.6 V, 125 C, low res and cap), ss_hot_low_res (ss, 3.0 V, 125 C, low res and cap) and ff_hot_high_res (ff, 3.0 V, 125 C, high res and cap). The pre-regulator and the core are extracted from their layouts (capacitance only), the other blocks are schematic, so signoff labels the rows as met on the schematic. The mismatch rows take 30 fixed-seed samples at each corner. The tightest project rows are vreg - top at ss_cold, 0.153 V against 0.15 V, and the mismatch sample window, whose highest sample is 1.310 V at ss_hot_low_res against 1.32 V.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| PSRR at 1 kHz | at most -65 dB | -79.6 dB | ss_hot_low_res | psrr |
-| PSRR at DC (stretch) | at most -80 dB | -79.6 dB, missed | ss_hot_low_res | psrr |
+| PSRR at 1 kHz | at most -65 dB | -83.1 dB | ss_hot_low_res | psrr |
+| PSRR at DC (stretch) | at most -80 dB | -83.1 dB | ss_hot_low_res | psrr |
 | Temperature coefficient, box method, -40 to 125 C | at most 300 ppm/C | 213 ppm/C | ff_hot_high_res | tempco |
 | Supply current | at most 30 uA at tt | 7.2 uA | tt | powerup |
-| Power-down current | at most 200 nA | 0.31 nA | ff_hot | powerdown |
-| Wake-up to within 1 % | at most 20 us | 9.1 us | ss_cold | powerdown |
-| Output sigma under mismatch | at most 12 mV | 9.0 mV | ss_hot_low_res | mismatch |
-| Pre-regulator phase margin | at least 55 deg | 74.5 deg | ss_hot_low_res | loop |
+| Power-down current | at most 200 nA | 0.33 nA | ff_hot | powerdown |
+| Wake-up to within 1 % | at most 20 us | 8.5 us | ss_cold | powerdown |
+| Output sigma under mismatch | at most 12 mV | 6.5 mV | ss_hot_low_res | mismatch |
+| Pre-regulator phase margin | at least 55 deg | 71.9 deg | ss_hot_low_res | loop |
 | vref at tt | 1.14 to 1.26 V | 1.207 V | tt | powerup |
 | vref at every corner | 1.08 to 1.32 V | 1.112 to 1.297 V | ff_hot_high_res, ss_hot_low_res | powerup |
 | vref 20 us after a 1 us and a 1 ms ramp | 1.08 to 1.32 V | 1.112 to 1.297 V | ff_hot_high_res, ss_hot_low_res | powerup |
-| Model against transistors, PSRR at 1 kHz | at most 3 dB | not built | | model |
+| Model against transistors, PSRR at 1 kHz | at most 3 dB | 0.32 dB | ss_cold | model |
 
-The project's own rows hold the operating point of the small-signal and drift benches, the vref of every mismatch sample, the loop's gain margin and the drift of a copy with every loop opened, the headroom on either side of vreg, the released start-up, the brown-out recovery, the settled vref after power-down, the core's inner nodes and the clamped ports in power-down, the positive loop through the bias, PSRR at 100 kHz and a 100 mV supply step. They are listed with the rows above in signoff/mulvref.toml, and all of them are met at the five corners. The drawn blocks have configurations of their own (signoff/mulvref_prereg.toml and signoff/mulvref_core.toml), with zero DRC errors, an LVS match and one rejection row each, and both end in SIGNOFF PASS. The pre-regulator is 35.5 by 35.8 um and the core 84.9 by 19.2 um.
+The project's own rows hold the operating point of the small-signal, drift and model benches, the vref of every mismatch sample, the loop's gain margin and the drift of a copy with every loop opened, the headroom on either side of vreg, the released start-up, the start-up time, the brown-out recovery, the settled vref after power-down, the core's inner nodes and the clamped ports in power-down, the positive loop through the bias, PSRR at 100 kHz and 1 MHz, a 100 mV supply step, and the model's agreement at 10 and 100 kHz and on noise at 1 kHz. They are listed with the rows above in signoff/mulvref.toml, and all of them are met at the five corners. The drawn blocks have configurations of their own (signoff/mulvref_prereg.toml and signoff/mulvref_core.toml), with zero DRC errors, an LVS match and one rejection row each, and both end in SIGNOFF PASS. The pre-regulator is 50.0 by 35.8 um and the core 84.9 by 19.2 um.
 
-The crossings of the ranges (`make crossings`, 27 cases beyond the five corners, on the schematic) meet every row but the model's. Their table is in doc/design_notes.rst.
+The crossings of the ranges (`make crossings`, 27 cases beyond the five corners, with the drawn blocks extracted) meet every row, the stretch row among them. Their table is in doc/design_notes.rst.
 
-The full table, with least and greatest figures, is written to build/signoff/mulvref/spec/table.md by each run. The plots powerup.png, psrr.png, tempco.png and powerdown.png in doc/ are made by `make plots` (doc/plots.py) at tt from the circuit as committed, with the drawn blocks extracted; the layout pictures are made by `klayout -zz -r layout/snapshot.py`.
+The model (model/mulvref_model.py) gives PSRR against frequency as the sum of a path through vreg (M2's drain conductance, the N gds3 mirror path and the path through the bias, over vreg's closed-loop admittance, times vreg to vref) and the direct path from vdd to vref, with noise from each block's .noise and drift from the core's gate voltages. Its bench, `model`, measures every term at the same corner from copies of the macro with one wire held or driven. doc/datasheet.rst gives the electrical characteristics, curves and application notes.
+
+The full table, with least and greatest figures, is written to build/signoff/mulvref/spec/table.md by each run. The plots in doc/ are made by `make plots` (doc/plots.py) from the circuit as committed, with the drawn blocks extracted; the layout pictures are made by `klayout -zz -r layout/snapshot.py`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this kind of machine, which judges what the project builds against the limits of the specification. Only SIGNOFF PASS is signed off. `signoff run signoff/mulvref.toml` ends in SIGNOFF OPEN at present, because every item not met or not built stands in signoff/pending:
+The project needs `signoff`, the sign-off command installed on this kind of machine, which judges what the project builds against the limits of the specification. Only SIGNOFF PASS is signed off. `signoff run` ends in SIGNOFF PASS on all three configurations in signoff/, and signoff/pending is empty. The planted faults are the start-up injector with its gate on vss (fails `startup`), Cc drawn at 14 by 14 um in the schematic and the layout (fails `pm`, and moves the model's loop crossover from 5.8 to about 0.9 MHz at tt) and the core's divider wells merged in the layout (fails LVS).
 
-- the model and its bench, and so the model row
-- the planted circuit fault that moves a model figure
+`signoff run signoff/mulvref.toml --release` was run once on the sources of this version and ended in SIGNOFF PASS: the lock, 38 spec items at the five corners and both planted faults of that configuration passed, with nothing pending. The release check was not run on the two block configurations, whose ordinary runs end in SIGNOFF PASS.
 
 ## Use
 
@@ -79,7 +80,7 @@ python3 -m pip install numpy pytest gdstk
 make test
 ```
 
-`make test` runs the unit tests of the measurement scripts, draws the two blocks (`make layout`, into build/gds/) and then `signoff run` on every configuration in signoff/, and is what CI runs. `make` runs the six main benches at tt and prints their figures. `make crossings` runs every row at the crossings of the ranges. `make gmid` writes the gm/ID tables to build/gmid/ and prints the headroom estimate, `make r1scan` runs tempco at tt with R1 scaled by 0.85, 1.01 and 1.15, `make mismatch-terms` gives the term-by-term mismatch budget at tt, and `make plots` remakes the PNG plots in doc/ (it needs matplotlib).
+`make test` runs the unit tests of the measurement scripts and the model, draws the two blocks (`make layout`, into build/gds/) and then `signoff run` on every configuration in signoff/, and is what CI runs. `make` runs the six main benches at tt and prints their figures. `make crossings` runs every row at the crossings of the ranges, and `make model-sweep` runs them too and collects the model's figures and its PSRR and noise curves at every corner and crossing into build/model_sweep/. `make gmid` writes the gm/ID tables to build/gmid/ and prints the headroom estimate, `make r1scan` runs tempco at tt with R1 scaled by 0.85, 1.01 and 1.15, `make mismatch-terms` gives the term-by-term mismatch budget at tt, and `make plots` remakes the PNG plots in doc/ (it needs matplotlib).
 
 | Folder | Holds |
 |---|---|
@@ -87,5 +88,6 @@ make test
 | benches/ | one ngspice deck a bench, gmid/ for the gm/ID tables and the headroom estimate, the crossings, the R1 scan and the mismatch terms |
 | layout/ | the gdstk scripts of the drawn blocks and their shared device module |
 | signoff/ | the copy of the locked limits, the configurations with the drawn blocks' own limits, and the pending list |
+| model/ | the model, its command bench and decks, and the sweep |
 | tests/ | unit tests, faults/ for planted faults, cases/ and fixtures/ |
-| doc/ | design review, design notes, plots and their script |
+| doc/ | datasheet, design review, design notes, plots and their script |
