@@ -178,7 +178,7 @@ cap against every process at both ends, ss cold at 3.6 V and ff hot at
      - 0.91 Mohm
      - 1.22 Mohm (ss_cold)
      - 1.91 Mohm (sf, -40 C, 3.0 V, high res)
-     - model bench, current into vref
+     - model bench, a current into vref with vreg held, value at DC of its fit
    * - Pre-regulator phase margin
      - 96 deg
      - 72 deg (ss_hot_low_res)

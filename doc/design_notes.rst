@@ -854,7 +854,9 @@ extracted. The bench writes two ngspice decks. The first runs the whole macro
 temperature sweep). The second holds copies of the macro, each with one wire
 moved onto a source, so that every block sees its real neighbours. The copies
 share only ground, so one AC run gives every transfer, and each copy is held
-at the operating point of the first deck.
+at the operating point of the first deck. The bench prints each copy's vref
+(vreg for the copy whose top pin is held) and stops if one lies more than
+2 mV from the macro's, so that no term is taken from a copy in another state.
 
 Supply rejection is the sum of two paths:
 
@@ -942,7 +944,10 @@ M12's falls by 1.57 mV/K. vref therefore falls by about 0.12 mV/K, and with
 the curvature the model gives 93 ppm/C against 92 ppm/C on the transistors.
 
 The rows ``model_psrr`` (1 kHz), ``model_psrr_10k``, ``model_psrr_100k`` and
-``model_noise`` (1 kHz) hold the errors within 3 dB at the five corners.
+``model_noise`` (1 kHz) hold the errors within 3 dB at the five corners,
+``model_drift`` holds the drift within 10 ppm/C of the transistors' from the
+same sweep (3.3 ppm/C at worst, at ff and 125 C), and ``model_op`` and
+``model_op_current`` hold the operating point.
 ``make model-sweep`` (model/sweep.py) runs every row at the five corners and
 the 27 crossings and collects the model bench's figures and curves into
 build/model_sweep/. Its table for the circuit as committed:
@@ -1484,8 +1489,8 @@ The largest PSRR errors are 0.32 dB at 1 kHz (ss_cold), 0.51 dB at 10 kHz
 error at 1 kHz is 0.53 dB (fs, -40 C, high res). The model's PSRR at DC is
 -83.1 dB at worst, on the transistors -83.1 dB. The phase margin is not taken
 from the model, because the fitted loop gain is least accurate near its
-crossover at the edge of the fitted band. On the planted Cc fault below the
-model's crossover falls from 5.8 to about 0.9 MHz at tt.
+crossover at the edge of the fitted band. With the planted Cc fault (see
+Other checks) the model's crossover falls from 5.8 to about 0.9 MHz at tt.
 
 Design failures
 ---------------
@@ -1640,6 +1645,18 @@ Monte Carlo row ``vref_sigma``, with the two blocks extracted, gives 5.9 to
 6.5 mV over the five corners (30 samples each, worst at ss_hot_low_res), and
 every sample lies within 1.101 to 1.310 V (``mismatch_level``). The PMOS
 diode M10 of the bias mirror is the term to enlarge first.
+
+Planted faults (``signoff run``, faults check): the start-up's vbn injector
+with its gate on vss fails ``startup``, Cc drawn at 14 by 14 um (about
+0.4 pF) in the schematic and the layout fails ``pm`` at every corner, and
+M15 drawn at the same-well spacing from M14 fails LVS of the core. With the
+Cc fault the model bench, run once by hand at tt and ss_hot_low_res, gave a
+crossover of 0.90 and 0.86 MHz and still met the transistors within 0.5 dB.
+M3 drawn at L 2 um, which moves the N gds3 term most (1.5 uS against 19 nS
+at tt, on the schematic), was tried first, but its gates no longer line up
+with the other vbn sinks and the layout script cannot route it without a
+redesign of that column, so the Cc slip is the circuit fault that moves a
+model figure.
 
 Start-up time (``start_time``, powerup): first written from the start of the
 10 us supply ramp, the row read 22.9 us at sf, -40 C, 3.0 V and high res

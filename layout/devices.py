@@ -1,3 +1,5 @@
+import functools
+import pathlib
 from collections import namedtuple
 from dataclasses import dataclass
 
@@ -380,3 +382,23 @@ def ground_tap(cell, device, right=None):
     left = device.diffusion[0]
     return ptap(cell, left, device.box[1] - MARKER_ENCLOSURE / 1000 - TAP_WIDTH / 1000,
                 (right or device.diffusion[2]) - left)
+
+
+# BLOCKS
+Block = namedtuple("Block", "name library cell wire diode well_tap ground_tap")
+
+
+def block(name):
+    """A library holding one cell, with the wiring helpers bound to that cell."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell(name)
+    return Block(name, library, cell, functools.partial(route, cell), functools.partial(diode, cell),
+                 functools.partial(well_tap, cell), functools.partial(ground_tap, cell))
+
+
+def save(block):
+    output = pathlib.Path(__file__).resolve().parents[1] / "build" / "gds" / f"{block.name}.gds"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    block.library.write_gds(output)
+    (left, bottom), (right, top) = block.cell.bounding_box()
+    print(f"{block.name} {right - left:.2f} x {top - bottom:.2f} um, {(right - left) * (top - bottom):.0f} um2")

@@ -1,8 +1,3 @@
-import functools
-import pathlib
-
-import gdstk
-
 import devices
 
 # SIZES
@@ -24,16 +19,10 @@ TOP_BAND = 16.0
 TOP_TRACK = 12.0
 VREF_TRACK = 14.0
 
-OUTPUT = pathlib.Path(__file__).resolve().parents[1] / "build" / "gds" / "mulvref_core.gds"
-
-library = gdstk.Library(unit=1e-6, precision=1e-9)
-cell = library.new_cell("mulvref_core")
-
+block = devices.block("mulvref_core")
+cell = block.cell
 metal = devices.metal
-wire = functools.partial(devices.route, cell)
-diode = functools.partial(devices.diode, cell)
-well_tap = functools.partial(devices.well_tap, cell)
-ground_tap = functools.partial(devices.ground_tap, cell)
+wire, diode, well_tap, ground_tap = block.wire, block.diode, block.well_tap, block.ground_tap
 
 
 def right_of(device, gap):
@@ -138,7 +127,4 @@ ports = {
 for name, point in ports.items():
     devices.label(cell, name, point.x, point.y, point.layer)
 
-OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-library.write_gds(OUTPUT)
-(left, bottom), (right, top) = cell.bounding_box()
-print(f"mulvref_core {right - left:.2f} x {top - bottom:.2f} um, {(right - left) * (top - bottom):.0f} um2")
+devices.save(block)

@@ -1,8 +1,3 @@
-import functools
-import pathlib
-
-import gdstk
-
 import devices
 
 # SIZES
@@ -25,16 +20,10 @@ JOG = 22.0
 MIRROR_ROW = 24.0
 GROUND_COLUMN = 3.0
 
-OUTPUT = pathlib.Path(__file__).resolve().parents[1] / "build" / "gds" / "mulvref_prereg.gds"
-
-library = gdstk.Library(unit=1e-6, precision=1e-9)
-cell = library.new_cell("mulvref_prereg")
-
+block = devices.block("mulvref_prereg")
+cell = block.cell
 metal = devices.metal
-wire = functools.partial(devices.route, cell)
-diode = functools.partial(devices.diode, cell)
-well_tap = functools.partial(devices.well_tap, cell)
-ground_tap = functools.partial(devices.ground_tap, cell)
+wire, diode, well_tap, ground_tap = block.wire, block.diode, block.well_tap, block.ground_tap
 
 
 # VBN SINKS
@@ -147,7 +136,4 @@ ports = {
 for name, point in ports.items():
     devices.label(cell, name, point.x, point.y, point.layer)
 
-OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-library.write_gds(OUTPUT)
-(left, bottom), (right, top) = cell.bounding_box()
-print(f"mulvref_prereg {right - left:.2f} x {top - bottom:.2f} um, {(right - left) * (top - bottom):.0f} um2")
+devices.save(block)

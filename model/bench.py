@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import decks  # noqa: E402
 import mulvref_model as model  # noqa: E402
 
+OP_TOLERANCE = 2e-3  # V, a copy further off is in another state
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -77,6 +78,13 @@ def read_table(path, vectors, complex_values):
     return scale, columns
 
 
+def check_copies(held, checked, op):
+    for copy, name in checked.items():
+        value = held[f"check_{copy}"]
+        if abs(value - op[name]) > OP_TOLERANCE:
+            raise SimulationError(f"copy {copy} sits at {name} = {value:.6g} V, not at the macro's {op[name]:.6g} V")
+
+
 # SIMULATIONS
 def simulate(folder, signoff_header, signoff_netlist):
     log = run(decks.macro_deck(signoff_header, signoff_netlist), "macro", folder)
@@ -88,8 +96,9 @@ def simulate(folder, signoff_header, signoff_netlist):
     temperature, drift = read_table(folder / "macro_drift.txt",
                                     ["v(vref)", "v(xdut.top)", "v(xdut.xcore.mid)"], False)
 
-    text, ac_vectors, noise_nodes = decks.block_deck(signoff_header, signoff_netlist, op)
-    run(text, "blocks", folder)
+    text, ac_vectors, noise_nodes, checked = decks.block_deck(signoff_header, signoff_netlist, op)
+    log = run(text, "blocks", folder)
+    check_copies(read_prints(log, [f"check_{copy}" for copy in checked]), checked, op)
     block_frequency, blocks = read_table(folder / "blocks_ac.txt", ac_vectors, True)
     if len(block_frequency) != len(frequency) or not np.allclose(block_frequency, frequency):
         raise SimulationError("the block and macro AC runs have different frequencies")
@@ -206,6 +215,7 @@ def figures(runs, prereg, core, noise, drift, terms):
     temperature = runs["temperature"]
     out["tc_ppm"] = model.box_tc_ppm(temperature, runs["drift"]["v(vref)"])
     out["model_tc_ppm"] = model.box_tc_ppm(temperature, model.vref_drift(drift, temperature))
+    out["tc_error_ppm"] = abs(out["model_tc_ppm"] - out["tc_ppm"])
     out["nmos_slope_uv_k"] = drift.nmos[1] * 1e6
     out["pmos_slope_uv_k"] = drift.pmos[1] * 1e6
 

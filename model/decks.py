@@ -210,7 +210,15 @@ def block_deck(signoff_header, signoff_netlist, op):
     lines.append(nodeset("p", op))
     noise_runs.append(("vreg_p", "vsup_p"))
 
-    lines += [".control", "set num_threads=1", "op",
+    # Every copy must sit at the macro's operating point. The pre-regulator
+    # copy holds its top pin, which takes M5r's current off the core, so its
+    # vref moves and vreg is compared in its place.
+    copies = sorted({line.split()[0].rsplit("_", 1)[1] for line in lines if line.startswith("xcore_")})
+    checked = {copy: ("vreg" if copy == "p" else "vref") for copy in copies}
+    lines += [".control", "set num_threads=1", "op"]
+    lines += [f"let check_{copy} = v({net(copy, name)})" for copy, name in checked.items()]
+    lines += ["print " + " ".join(f"check_{copy}" for copy in checked)]
+    lines += [
               "ac dec 20 1 10meg", "set wr_singlescale", "set wr_vecnames",
               "wrdata blocks_ac.txt " + " ".join(ac_vectors)]
     # Each noise run adds a spectrum plot and a plot of its integrals.
@@ -218,4 +226,4 @@ def block_deck(signoff_header, signoff_netlist, op):
         lines += [f"noise v({node}) {source} dec 10 0.1 10meg",
                   f"wrdata noise_{node}.txt noise{2 * index + 1}.onoise_spectrum"]
     lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", ac_vectors, [node for node, _ in noise_runs]
+    return "\n".join(lines) + "\n", ac_vectors, [node for node, _ in noise_runs], checked

@@ -189,17 +189,27 @@ def test_missing_print_fails():
         bench.read_prints(log, ["op_top"])
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_failed_simulation_fails(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
     deck = "broken deck\nr1 a 0 1k\nx1 a undefined_cell\n.control\nop\n.endc\n.end\n"
     with pytest.raises(bench.SimulationError):
         bench.run(deck, "broken", tmp_path)
 
 
+def test_copy_off_the_operating_point_fails():
+    op = {"vref": 1.2, "vreg": 2.6}
+    checked = {"h": "vref", "p": "vreg"}
+    bench.check_copies({"check_h": 1.2005, "check_p": 2.6}, checked, op)
+    with pytest.raises(bench.SimulationError):
+        bench.check_copies({"check_h": 1.2, "check_p": 2.5}, checked, op)
+    with pytest.raises(bench.SimulationError):
+        bench.check_copies({"check_h": 0.0, "check_p": 2.6}, checked, op)
+
+
 # DECKS
 def test_block_deck_holds_vreg_at_its_operating_point():
     op = {name: 1.0 + index / 10 for index, name in enumerate(decks.NETS)}
-    text, vectors, noise_nodes = decks.block_deck("header.spice", "cells.spice", op)
+    text, vectors, noise_nodes, checked = decks.block_deck("header.spice", "cells.spice", op)
     assert f"vhold_h vreg_h 0 dc {op['vreg']:.12g} ac 0" in text
     assert f"vhold_r vreg_r 0 dc {op['vreg']:.12g} ac 1" in text
     assert "xcore_b vreg_b 0 vbpc_b vref_b pd_b top_b mulvref_core" in text
@@ -207,3 +217,5 @@ def test_block_deck_holds_vreg_at_its_operating_point():
     assert "xibias_tv vregl_tv 0 vbw_tv vbn_tv vbp_tv mulvref_ibias" in text
     assert set(noise_nodes) == {"vbp_h", "vbn_h", "vref_c", "vreg_p"}
     assert "i(vhold_h)" in vectors and "v(vref_r)" in vectors
+    assert checked["p"] == "vreg" and checked["h"] == "vref" and len(checked) == 14
+    assert "print " + " ".join(f"check_{copy}" for copy in checked) in text

@@ -57,7 +57,7 @@ The table gives the worst figure of `signoff run signoff/mulvref.toml` over its 
 | vref 20 us after a 1 us and a 1 ms ramp | 1.08 to 1.32 V | 1.112 to 1.297 V | ff_hot_high_res, ss_hot_low_res | powerup |
 | Model against transistors, PSRR at 1 kHz | at most 3 dB | 0.32 dB | ss_cold | model |
 
-The project's own rows hold the operating point of the small-signal, drift and model benches, the vref of every mismatch sample, the loop's gain margin and the drift of a copy with every loop opened, the headroom on either side of vreg, the released start-up, the start-up time, the brown-out recovery, the settled vref after power-down, the core's inner nodes and the clamped ports in power-down, the positive loop through the bias, PSRR at 100 kHz and 1 MHz, a 100 mV supply step, and the model's agreement at 10 and 100 kHz and on noise at 1 kHz. They are listed with the rows above in signoff/mulvref.toml, and all of them are met at the five corners. The drawn blocks have configurations of their own (signoff/mulvref_prereg.toml and signoff/mulvref_core.toml), with zero DRC errors, an LVS match and one rejection row each, and both end in SIGNOFF PASS. The pre-regulator is 50.0 by 35.8 um and the core 84.9 by 19.2 um.
+The project's own rows hold the operating point of the small-signal, drift and model benches, the vref of every mismatch sample, the loop's gain margin and the drift of a copy with every loop opened, the headroom on either side of vreg, the released start-up, the start-up time, the brown-out recovery, the settled vref after power-down, the core's inner nodes and the clamped ports in power-down, the positive loop through the bias, PSRR at 100 kHz and 1 MHz, a 100 mV supply step, and the model's agreement at 10 and 100 kHz, on noise at 1 kHz and on drift. They are listed with the rows above in signoff/mulvref.toml, and all of them are met at the five corners. The drawn blocks have configurations of their own (signoff/mulvref_prereg.toml and signoff/mulvref_core.toml), with zero DRC errors, an LVS match and one rejection row each, and both end in SIGNOFF PASS. The pre-regulator is 50.0 by 35.8 um and the core 84.9 by 19.2 um.
 
 The crossings of the ranges (`make crossings`, 27 cases beyond the five corners, with the drawn blocks extracted) meet every row, the stretch row among them. Their table is in doc/design_notes.rst.
 
