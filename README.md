@@ -69,7 +69,7 @@ The full table, with least and greatest figures, is written to build/signoff/mul
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, which judges what the project builds against the limits of the specification. Only SIGNOFF PASS is signed off. `signoff run` ends in SIGNOFF PASS on all three configurations in signoff/, and signoff/pending is empty. The planted faults are the start-up injector with its gate on vss (fails `startup`), Cc drawn at 14 by 14 um in the schematic and the layout (fails `pm`, and moves the model's loop crossover from 5.8 to about 0.9 MHz at tt) and the core's divider wells merged in the layout (fails LVS).
 
-`signoff run signoff/mulvref.toml --release` was run once on the sources of this version and ended in SIGNOFF PASS: the lock, 38 spec items at the five corners and both planted faults of that configuration passed, with nothing pending. The release check was not run on the two block configurations, whose ordinary runs end in SIGNOFF PASS.
+`signoff run signoff/mulvref.toml --release` was run once, on commit 8e9e0e8, and ended in SIGNOFF PASS: the lock, 38 spec items at the five corners and both planted faults of that configuration passed, with nothing pending. The two model rows on drift and supply current were added after it and have passed only in the ordinary runs. The release check was not run on the two block configurations, whose ordinary runs end in SIGNOFF PASS.
 
 ## Use
 
