@@ -1,13 +1,14 @@
 mulvref power-down and wake-up
 .include $ROOT/cells/mulvref.sp
+.param pdedge=10n
 
 * SUPPLY, 10 OHM AND 1 NH
 vsup sup 0 pwl(0 0 10u {vdd})
 rsup sup sl 10
 lsup sl vdd 1n
 
-* PD HIGH FROM 100 US TO 300 US, 1 KOHM AND 10 NS EDGES
-vpd pdin 0 pwl(0 0 100u 0 100.01u {vdd} 300u {vdd} 300.01u 0)
+* PD HIGH FROM 100 US TO 300 US, 1 KOHM AND {PDEDGE} EDGES
+vpd pdin 0 pwl(0 0 100u 0 {100u+pdedge} {vdd} 300u {vdd} {300u+pdedge} 0)
 rpd pdin pd 1k
 
 xdut vdd 0 pd vref mulvref
@@ -34,5 +35,10 @@ let band = abs(v(vref) - vref_wake_v) - 0.01*vref_wake_v
 meas tran t_band when band=0 cross=last from=300u to=399u
 let t_wake_us = (t_band - 300u)*1e6
 print t_wake_us
+
+* PEAK OVER THE FINAL VALUE AFTER THE RELEASE
+meas tran peak_wake_v max v(vref) from=300u to=399u
+let overshoot_pct = 100*(peak_wake_v - vref_wake_v)/vref_wake_v
+print overshoot_pct
 .endc
 .end

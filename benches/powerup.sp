@@ -39,6 +39,15 @@ let headroom_v = vdd_v - vreg_v
 let top_margin_v = vreg_v - top_v
 print idd_ua headroom_v top_margin_v
 
+* PEAK OVER THE FINAL VALUE, AFTER THE RAMP AND AFTER THE BROWN-OUT
+* Each window ends where its final value is read, so neither peak is below it.
+let t_end = tdip + 1m + 100u
+meas tran peak_ramp_v max v(vref) from=0 to=t_settled
+meas tran vref_end_v find v(vref) at=t_end
+meas tran peak_back_v max v(vref) from=tdip to=t_end
+let overshoot_pct = 100*max((peak_ramp_v - vref_v)/vref_v, (peak_back_v - vref_end_v)/vref_end_v)
+print overshoot_pct
+
 * START-UP TIME, FROM THE END OF THE RAMP TO THE LAST ENTRY INTO THE 1 % BAND
 * An entry before the ramp ends counts as zero.
 let band = abs(v(vref) - vref_v) - 0.01*vref_v

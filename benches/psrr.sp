@@ -28,6 +28,7 @@ meas ac psrr_1k_db find rejection_db at=1k
 meas ac psrr_100k_db find rejection_db at=100k
 meas ac psrr_1meg_db find rejection_db at=1meg
 meas ac psrr_dc_db find rejection_db at=1
+meas ac psrr_worst_db max rejection_db from=1k to=10meg
 meas ac vreg_1k_db find vreg_db at=1k
 .endc
 .end
