@@ -4,7 +4,7 @@ PYTHON ?= python3
 
 .PHONY: all tools test unit layout signoff gmid crossings model-sweep r1scan mismatch-terms plots clean
 
-all: tools
+all: tools layout
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
@@ -28,7 +28,7 @@ layout: tools
 
 signoff:
 	@for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
+		case $$config in *.limits.toml|*.blocks.toml) continue ;; esac; \
 		signoff run $$config || exit 1; \
 	done
 
@@ -48,7 +48,8 @@ r1scan: tools
 mismatch-terms: tools
 	$(PYTHON) benches/mismatch_terms.py
 
-plots: tools
+plots: tools layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || { echo "$(PYTHON) lacks matplotlib, which make plots needs"; exit 1; }
 	$(PYTHON) doc/plots.py
 
 clean:

@@ -7,29 +7,34 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "benches/crossings.toml"
 VALUES = ROOT / "build" / "signoff" / "mulvref-crossings" / "spec" / "values.csv"
-TABLE = ROOT / "build" / "crossings" / "table.rst"
+TABLE = ROOT / "benches" / "crossings.csv"
 
-# COLUMNS, ROW NAME AND HEADING
+# COLUMNS
+# Each is a row, the condition of its runs ("" for the plain run, "*" for the
+# largest over all of them) and a heading.
 COLUMNS = (
-    ("vref_corners", "vref V"),
-    ("tc", "drift ppm/C"),
-    ("psrr_1k", "PSRR 1 kHz dB"),
-    ("psrr_100k", "PSRR 100 kHz dB"),
-    ("psrr_dc", "PSRR DC dB"),
-    ("psrr_1meg", "PSRR 1 MHz dB"),
-    ("model_psrr", "model error dB"),
-    ("m2_headroom", "vdd - vreg V"),
-    ("m11_headroom", "vreg - top V"),
-    ("pm", "PM deg"),
-    ("gain_margin", "GM dB"),
-    ("open_drift", "open drift mV"),
-    ("wake", "wake us"),
-    ("start_time", "start us"),
-    ("startup", "start 1 us ramp V"),
-    ("startup_slow", "start 1 ms ramp V"),
-    ("brownout", "brown-out V"),
-    ("step_deviation", "step mV"),
-    ("idd_pd", "pd nA"),
+    ("vref_corners", "", "vref V"),
+    ("tc", "", "drift ppm/C"),
+    ("psrr_1k", "", "PSRR 1 kHz dB"),
+    ("psrr_100k", "", "PSRR 100 kHz dB"),
+    ("psrr_dc", "", "PSRR DC dB"),
+    ("psrr_1meg", "", "PSRR 1 MHz dB"),
+    ("psrr_worst", "", "PSRR worst to 10 MHz dB"),
+    ("model_psrr", "", "model error dB"),
+    ("m2_headroom", "", "vdd - vreg V"),
+    ("m11_headroom", "", "vreg - top V"),
+    ("pm", "", "PM deg"),
+    ("gain_margin", "", "GM dB"),
+    ("open_drift", "", "open drift mV"),
+    ("wake", "", "wake us"),
+    ("start_time", "", "start us"),
+    ("startup", "ramp=1e-06", "start 1 us ramp V"),
+    ("startup", "ramp=0.001", "start 1 ms ramp V"),
+    ("overshoot_ramp", "*", "overshoot ramp %"),
+    ("overshoot_wake", "*", "overshoot wake %"),
+    ("brownout", "", "brown-out V"),
+    ("step_deviation", "", "step mV"),
+    ("idd_pd", "", "pd nA"),
 )
 
 
@@ -47,10 +52,6 @@ def read_values(path):
             if " sigma of " in where or " sample " in where:
                 continue
             corner, _, condition = where.partition(" ")
-            if row == "startup" and condition == "ramp=0.001":
-                row = "startup_slow"
-            elif condition not in ("", "ramp=1e-06"):
-                continue
             try:
                 value = float(record["value"])
             except ValueError:
@@ -58,18 +59,20 @@ def read_values(path):
             if corner not in table:
                 table[corner] = {}
                 order.append(corner)
-            table[corner][row] = value
+            figures = table[corner]
+            figures[(row, condition)] = value
+            largest = figures.get((row, "*"))
+            figures[(row, "*")] = value if largest is None else max(largest, value)
     if not order:
         raise SystemExit(f"{path} holds no figures")
     return order, table
 
 
 def render(order, table):
-    header = ["corner"] + [heading for _, heading in COLUMNS]
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for cells in [header] + [[corner] + [cell(table[corner].get(row)) for row, _ in COLUMNS] for corner in order]:
-        lines.append("   * - " + cells[0])
-        lines.extend("     - " + text for text in cells[1:])
+    lines = [",".join(["corner (make crossings)"] + [heading for _, _, heading in COLUMNS])]
+    for corner in order:
+        figures = table[corner]
+        lines.append(",".join([corner] + [cell(figures.get((row, condition))) for row, condition, _ in COLUMNS]))
     return "\n".join(lines) + "\n"
 
 
@@ -85,12 +88,12 @@ def main():
         print(result.stderr, end="", file=sys.stderr)
         raise SystemExit(f"signoff could not run {CONFIG}")
     order, table = read_values(VALUES)
-    missing = [f"{row} at {corner}" for corner in order for row, _ in COLUMNS if row not in table[corner]]
+    missing = [f"{row} at {corner}" for corner in order for row, condition, _ in COLUMNS
+               if (row, condition) not in table[corner]]
     if missing:
         print(f"no value for {len(missing)} figures, first {missing[0]}; the run log says why")
-    TABLE.parent.mkdir(parents=True, exist_ok=True)
     TABLE.write_text(render(order, table))
-    print(TABLE.read_text(), end="")
+    print(f"wrote {TABLE.relative_to(ROOT)}")
     return 0
 
 

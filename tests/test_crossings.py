@@ -28,17 +28,31 @@ def write(tmp_path, text):
 def test_pivot_keeps_corners_and_both_ramps(tmp_path):
     order, table = crossings.read_values(write(tmp_path, VALUES))
     assert order == ["tt", "sf_cold_3v0"]
-    assert table["tt"]["vref_corners"] == pytest.approx(1.2039)
-    assert table["sf_cold_3v0"]["vref_corners"] == pytest.approx(1.239)
-    assert table["tt"]["startup"] == pytest.approx(1.2010)
-    assert table["tt"]["startup_slow"] == pytest.approx(1.2030)
-    assert "vref_sigma" not in table["tt"] and "mismatch_level" not in table["tt"]
+    assert table["tt"][("vref_corners", "")] == pytest.approx(1.2039)
+    assert table["sf_cold_3v0"][("vref_corners", "")] == pytest.approx(1.239)
+    assert table["tt"][("startup", "ramp=1e-06")] == pytest.approx(1.2010)
+    assert table["tt"][("startup", "ramp=0.001")] == pytest.approx(1.2030)
+    assert not any(row in ("vref_sigma", "mismatch_level") for row, _ in table["tt"])
+
+
+# LARGEST OVER THE CONDITIONS, IN BOTH ORDERS
+@pytest.mark.parametrize("first, second", [(0.2, 0.7), (0.7, 0.2)])
+def test_largest_over_conditions(tmp_path, first, second):
+    text = ("row,where,value,unit,netlist\n"
+            f"overshoot_ramp,tt ramp=1e-06,{first},%,schematic\n"
+            f"overshoot_ramp,tt ramp=0.001 temp=-40.0 vdd=3.6,{second},%,schematic\n")
+    order, table = crossings.read_values(write(tmp_path, text))
+    assert table["tt"][("overshoot_ramp", "*")] == pytest.approx(0.7)
+    assert table["tt"][("overshoot_ramp", "ramp=1e-06")] == pytest.approx(first)
 
 
 def test_missing_figure_is_shown(tmp_path):
     order, table = crossings.read_values(write(tmp_path, VALUES))
     text = crossings.render(order, table)
-    assert "1.204" in text and "no value" in text
+    header, first, second = text.splitlines()
+    assert header.startswith("corner (make crossings),vref V,")
+    assert first.startswith("tt,1.204,") and second.startswith("sf_cold_3v0,1.239,")
+    assert "no value" in second and ",1.201,1.203," in first
 
 
 # BAD INPUT
