@@ -1597,7 +1597,7 @@ Start-up released in an intermediate state
    before the bias has come up, and a weak-inversion beta multiplier grows
    from a low current only slowly. With the pair's gate injected alone, vreg
    stayed at 0.9 V, because M2 then had no input. Fix: inject both vbn and
-   vbw, and make M35 weak (L 20 um), which gave a wake of 4 to 9 us.
+   vbw, and keep M35 weak (W 0.42 um, L 8 um), which gave a wake of 4 to 9 us.
 
 Slow divider at sf and -40 C
    The crossing sf, -40 C, 3.0 V, high res woke in 21.9 us. Cause: after the

@@ -348,7 +348,7 @@ the plan only, so those changes have had no independent reading.
        injectors half on in a released but wrong state.
      - Major
      - The pull-up is three W 0.42 um, L 20 um devices in series and M35 a
-       W 0.42 um, L 20 um device on vbn. powerup prints sx once settled.
+       W 0.42 um, L 8 um device on vbn. powerup prints sx once settled.
      - ``startup_released``, sx at most 0.2 V, at five corners and the
        crossings. Met: at most 5 mV, at ff_hot.
    * - R6

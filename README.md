@@ -76,7 +76,7 @@ The project needs `signoff`, the sign-off command installed on this kind of mach
 Set-up, with PDK_ROOT pointing at the folder that holds sky130A:
 
 ```
-python3 -m pip install numpy pytest gdstk
+python3 -m pip install numpy pytest gdstk matplotlib
 make test
 ```
 
