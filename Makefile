@@ -2,7 +2,7 @@ CONFIG := signoff/mulvref.toml
 BENCHES := powerup psrr tempco powerdown loop step
 PYTHON ?= python3
 
-.PHONY: all tools test unit layout signoff gmid crossings model-sweep r1scan mismatch-terms plots clean
+.PHONY: all tools test unit layout signoff gmid crossings pdlevels model-sweep r1scan mismatch-terms plots clean
 
 all: tools layout
 	@for bench in $(BENCHES); do \
@@ -38,6 +38,9 @@ gmid: tools
 
 crossings: tools layout
 	$(PYTHON) benches/crossings.py
+
+pdlevels: tools layout
+	$(PYTHON) benches/pdlevels.py
 
 model-sweep: tools layout
 	$(PYTHON) model/sweep.py

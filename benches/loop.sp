@@ -17,7 +17,7 @@ rpd pdin pd 1k
 xprereg vdd 0 vbnp top vset ng nb vregl vreg mulvref_prereg
 xibias vregl 0 vbw vbn vbp mulvref_ibias
 xcore vregl 0 vbp vref pd top mulvref_core
-xstartup vdd 0 vbw vbn vregl vref pd mulvref_startup
+xstartup vdd 0 ng nb vbw vbn vset vregl vref pd mulvref_startup
 xpdsw vdd 0 pd ng nb vset vbw vbn vbp vregl vref mulvref_pdsw
 cload vref 0 2p
 vprobe1 vregl vreg dc 0 ac {loop1v}
@@ -34,7 +34,7 @@ lsupo slo vddo 1n
 xprerego vddo 0 vbno topo vseto ngo nbo vreglo vrego mulvref_prereg
 xibiaso vreglo 0 vbwo vbno vbpo mulvref_ibias
 xcoreo vreglo 0 vbpo vrefo pd topo mulvref_core
-xstartupo vddo 0 vbwo vbno vreglo vrefo pd mulvref_startup
+xstartupo vddo 0 ngo nbo vbwo vbno vseto vreglo vrefo pd mulvref_startup
 xpdswo vddo 0 pd ngo nbo vseto vbwo vbno vbpo vreglo vrefo mulvref_pdsw
 cloado vrefo 0 2p
 lhold vrego vreglo 1e9

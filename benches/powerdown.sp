@@ -18,6 +18,8 @@ cload vref 0 2p
 .control
 set num_threads=1
 save v(vref) v(pd) i(vsup) v(xdut.vreg) v(xdut.vbn) v(xdut.top) v(xdut.xcore.mid)
++ v(xdut.ng) v(xdut.nb) v(xdut.vset) v(xdut.vbw) v(xdut.vbp) v(xdut.xibias.nr) v(xdut.xibias.nr1)
++ v(xdut.xstartup.sx) v(xdut.xstartup.sk) v(xdut.xstartup.su1) v(xdut.xstartup.su2) v(xdut.xstartup.su3) v(xdut.xpdsw.pdb)
 run
 
 * POWERED DOWN
@@ -28,6 +30,20 @@ meas tran top_pd_v find v(xdut.top) at=299u
 meas tran mid_pd_v find v(xdut.xcore.mid) at=299u
 meas tran vreg_pd_v find v(xdut.vreg) at=299u
 meas tran vref_pd_v find v(vref) at=299u
+meas tran ng_pd_v find v(xdut.ng) at=299u
+meas tran nb_pd_v find v(xdut.nb) at=299u
+meas tran vset_pd_v find v(xdut.vset) at=299u
+meas tran vbw_pd_v find v(xdut.vbw) at=299u
+meas tran vbn_pd_v find v(xdut.vbn) at=299u
+meas tran vbp_pd_v find v(xdut.vbp) at=299u
+meas tran nr_pd_v find v(xdut.xibias.nr) at=299u
+meas tran nr1_pd_v find v(xdut.xibias.nr1) at=299u
+meas tran sx_pd_v find v(xdut.xstartup.sx) at=299u
+meas tran sk_pd_v find v(xdut.xstartup.sk) at=299u
+meas tran su1_pd_v find v(xdut.xstartup.su1) at=299u
+meas tran su2_pd_v find v(xdut.xstartup.su2) at=299u
+meas tran su3_pd_v find v(xdut.xstartup.su3) at=299u
+meas tran pdb_pd_v find v(xdut.xpdsw.pdb) at=299u
 
 * WAKE-UP, LAST ENTRY INTO THE 1 % BAND
 meas tran vref_wake_v find v(vref) at=399u

@@ -3,6 +3,6 @@
 xprereg vdd vss vbn top vset ng nb vreg vreg mulvref_prereg
 xibias vreg vss vbw vbn vbp mulvref_ibias
 xcore vreg vss vbp vref pd top mulvref_core
-xstartup vdd vss vbw vbn vreg vref pd mulvref_startup
+xstartup vdd vss ng nb vbw vbn vset vreg vref pd mulvref_startup
 xpdsw vdd vss pd ng nb vset vbw vbn vbp vreg vref mulvref_pdsw
 .ends mulvref

@@ -5,19 +5,27 @@ M1 = dict(width=20, length=2, fingers=2)
 M2 = dict(width=20, length=2, fingers=2)
 M3 = dict(width=1, length=20)
 M4 = dict(width=4, length=1)
-M5 = dict(width=1.2, length=1)
-M5R = dict(width=3, length=0.5)
+M5 = dict(width=6, length=1)
+M5R = dict(width=7, length=0.5)
 M5S = dict(width=1, length=20)
 M6 = dict(width=1, length=20)
 CC = dict(width=5, length=5)
+CVBN = dict(width=12, length=12)
 
 # SPACING
 TAP = devices.TAP_WIDTH / 1000
 SAME_WELL = 0.64
+OTHER_WELL = 2.8
 ROW_PITCH = 3.6
 RIGHT = 23.0
 JOG = 22.0
-MIRROR_ROW = 24.0
+PAIR_ROW = 9.0
+NB_TRACK = 5.3
+TOP_TRACK = 7.2
+SET_TRACK = 17.0
+CC_ROW = 19.5
+MIRROR_ROW = 34.8
+MIRROR_LEFT = -16.5
 GROUND_COLUMN = 3.0
 
 block = devices.block("mulvref_prereg")
@@ -27,29 +35,33 @@ wire, diode, well_tap, ground_tap = block.wire, block.diode, block.well_tap, blo
 
 
 # VBN SINKS
-# From the bottom: M6 twice (nb), M5s (vset), M3 three times (ng).
+# From the bottom: M6 twice (nb), M5s (vset), M3 six times (ng).
 sinks = []
-for row, size in enumerate((M6, M6, M5S, M3, M3, M3)):
+for row, size in enumerate((M6, M6, M5S) + (M3,) * 6):
     sinks.append(devices.nfet(cell, 0, row * ROW_PITCH, **size))
 m4 = devices.nfet(cell, RIGHT, 0, **M4)
 taps = [ground_tap(sinks[0], m4.diffusion[2])] + [ground_tap(device) for device in sinks[1:]]
 
-# SET POINT AND FOLLOWER
-m5 = devices.pfet(cell, RIGHT, 9.0, **M5)
-m5_tap = well_tap(m5)
-m5r = devices.pfet(cell, RIGHT, 14.0, **M5R)
-m5r_tap = well_tap(m5r)
-cc = devices.mim(cell, 28.0, 9.0, **CC)
+# SET POINT PAIR
+# M5 sits between the two halves of M5r, so both share one centroid; each keeps its own well.
+m5ra = devices.pfet(cell, RIGHT, PAIR_ROW, **M5R)
+m5 = devices.pfet(cell, m5ra.diffusion[2] + OTHER_WELL, PAIR_ROW, **M5)
+m5rb = devices.pfet(cell, m5.diffusion[2] + OTHER_WELL, PAIR_ROW, **M5R)
+m5ra_tap, m5_tap, m5rb_tap = (well_tap(device) for device in (m5ra, m5, m5rb))
+
+# CAPACITORS
+cc = devices.mim(cell, RIGHT + 1.0, CC_ROW, **CC)
+cvbn = devices.mim(cell, MIRROR_LEFT + 1.0, 0, **CVBN)
 
 # MIRROR ROW
-# M1 sits in the middle of the eight M2 units for a common centroid.
+# The two M1 units sit in the middle of the eight M2 units for a common centroid.
 mirror = []
-x = 0
-for unit in range(9):
-    mirror.append(devices.pfet(cell, x, MIRROR_ROW, **(M1 if unit == 4 else M2)))
+x = MIRROR_LEFT
+for unit in range(10):
+    mirror.append(devices.pfet(cell, x, MIRROR_ROW, **(M1 if unit in (4, 5) else M2)))
     x = mirror[-1].diffusion[2] + SAME_WELL
-m1 = mirror[4]
-m2 = mirror[:4] + mirror[5:]
+m1 = mirror[4:6]
+m2 = mirror[:4] + mirror[6:]
 supply_tap = well_tap(mirror[0], mirror[-1].diffusion[2])
 
 # VSS
@@ -74,36 +86,44 @@ drains = [device.terminals["drain"] for device in sinks]
 wire(drains[0], drains[1], layer="met2")
 gate = m4.terminals["gate"]
 follower = m5.terminals["drain"]
-wire(drains[1], (JOG, drains[1].y), (JOG, gate.y + 0.7), (follower.x, gate.y + 0.7))
-wire((gate.x, gate.y + 0.7), gate)
-wire(metal(follower.x, gate.y + 0.7), follower, layer="met2")
-level = m5_tap.box[1] - 0.2
-devices.via(cell, follower.x, level)
-top = cc.terminals["top"]
-wire((follower.x, level), metal(top.x, level))
-wire(metal(top.x, level), top, layer="met2")
+wire(drains[1], (JOG, drains[1].y), (JOG, NB_TRACK), (follower.x, NB_TRACK))
+wire((gate.x, NB_TRACK), gate)
+wire(metal(follower.x, NB_TRACK), follower, layer="met2")
+wire(follower, (follower.x, cc.terminals["top"].y), cc.terminals["top"], layer="met2")
 
 # VSET
 set_point = drains[2]
-branch = m5.terminals["gate"].y + 0.7
-reference = m5r.terminals["drain"]
-wire(set_point, (JOG, set_point.y), metal(JOG, reference.y))
-wire((JOG, branch), (m5.terminals["gate"].x, branch), m5.terminals["gate"])
-wire(metal(JOG, reference.y), reference, layer="met2")
-diode(m5r)
+wire(set_point, (JOG, set_point.y), (JOG, SET_TRACK), (m5rb.terminals["gate"].x, SET_TRACK))
+for device in (m5ra, m5, m5rb):
+    gate_contact = device.terminals["gate"]
+    wire(gate_contact, (gate_contact.x, SET_TRACK))
+diode(m5ra)
+diode(m5rb)
 
 # TOP AND VFB
-for device, tap in ((m5r, m5r_tap), (m5, m5_tap)):
+for device, tap in ((m5ra, m5ra_tap), (m5, m5_tap), (m5rb, m5rb_tap)):
     source = device.terminals["source"]
     wire(source, (source.x, tap.terminals["tap"].y))
+# The track leaves each M5r tap under its source wire, so that no notch is left between the two.
+left = metal(m5ra.terminals["source"].x, m5ra_tap.terminals["tap"].y)
+right = metal(m5rb.terminals["source"].x, m5rb_tap.terminals["tap"].y)
+wire(left, (left.x, TOP_TRACK), (right.x, TOP_TRACK), right)
+
+# VBN CAPACITOR
+# The top plate joins the gate of the second M3 unit and the bottom plate the tap of the second M6 unit.
+vbn_gate = sinks[4].terminals["gate"]
+wire(cvbn.terminals["top"], (cvbn.terminals["top"].x, vbn_gate.y), vbn_gate)
+ground = taps[1].terminals["tap"]
+wire(cvbn.terminals["bottom"], (cvbn.terminals["bottom"].x, ground.y), ground)
 
 # NG
 for drain in drains[4:]:
     devices.via(cell, drain.x, drain.y)
-landing = m1.terminals["drain"]
+landing = m1[0].terminals["drain"]
 channel = (sinks[-1].box[3] + supply_tap.box[1]) / 2
 wire(drains[3], (drains[3].x, channel), (landing.x, channel), metal(landing.x, MIRROR_ROW + 2.0), layer="met2")
-diode(m1)
+for device in m1:
+    diode(device)
 wire(mirror[0].terminals["gate"], mirror[-1].terminals["gate"])
 
 # VDD
@@ -126,12 +146,12 @@ ports = {
     "vdd": supply_tap.terminals["tap"],
     "vss": taps[0].terminals["tap"],
     "vbn": gates[0],
-    "top": m5r_tap.terminals["tap"],
-    "vset": metal(JOG, branch),
-    "ng": m1.terminals["gate"],
-    "nb": metal(JOG, gate.y + 0.7),
+    "top": m5ra_tap.terminals["tap"],
+    "vset": metal(JOG, SET_TRACK),
+    "ng": m1[0].terminals["gate"],
+    "nb": metal(JOG, NB_TRACK),
     "vfb": m5_tap.terminals["tap"],
-    "vreg": metal(riser, (shunt.y + bus) / 2, "met2"),
+    "vreg": metal(riser, (NB_TRACK + TOP_TRACK) / 2, "met2"),
 }
 for name, point in ports.items():
     devices.label(cell, name, point.x, point.y, point.layer)

@@ -122,7 +122,7 @@ def simulate(folder, signoff_header, signoff_netlist):
 ORDERS = {
     "drain": (2, 3), "mirror": (1, 2), "bias": (3, 3),
     "loop_gain": (3, 4), "open_impedance": (2, 3),
-    "vreg_to_vref": (3, 3), "direct": (2, 2), "output_impedance": (1, 2),
+    "vreg_to_vref": (3, 3), "direct": (4, 4), "output_impedance": (1, 2),
     "vbp_to_vref": (2, 2), "vbn_to_vref": (3, 4),
 }
 
