@@ -16,9 +16,9 @@ rpd pdin pd 1k
 * on vregl, so each loop of the pre-regulator passes the first probe.
 xprereg vdd 0 vbnp top vset ng nb vregl vreg mulvref_prereg
 xibias vregl 0 vbw vbn vbp mulvref_ibias
-xcore vregl 0 vbp vref pd top mulvref_core
-xstartup vdd 0 ng nb vbw vbn vset vregl vref pd mulvref_startup
-xpdsw vdd 0 pd ng nb vset vbw vbn vbp vregl vref mulvref_pdsw
+xcore vregl 0 vbp vref pdi top mulvref_core
+xstartup vdd 0 ng nb vbw vbn vset vregl vref pdi mulvref_startup
+xpdsw vdd 0 pd ng nb vset vbw vbn vbp vregl vref pdi mulvref_pdsw
 cload vref 0 2p
 vprobe1 vregl vreg dc 0 ac {loop1v}
 iprobe1 0 vregl dc 0 ac {loop1i}
@@ -33,9 +33,9 @@ rsupo supo slo 10
 lsupo slo vddo 1n
 xprerego vddo 0 vbno topo vseto ngo nbo vreglo vrego mulvref_prereg
 xibiaso vreglo 0 vbwo vbno vbpo mulvref_ibias
-xcoreo vreglo 0 vbpo vrefo pd topo mulvref_core
-xstartupo vddo 0 ngo nbo vbwo vbno vseto vreglo vrefo pd mulvref_startup
-xpdswo vddo 0 pd ngo nbo vseto vbwo vbno vbpo vreglo vrefo mulvref_pdsw
+xcoreo vreglo 0 vbpo vrefo pdio topo mulvref_core
+xstartupo vddo 0 ngo nbo vbwo vbno vseto vreglo vrefo pdio mulvref_startup
+xpdswo vddo 0 pd ngo nbo vseto vbwo vbno vbpo vreglo vrefo pdio mulvref_pdsw
 cloado vrefo 0 2p
 lhold vrego vreglo 1e9
 chold vreglo 0 1

@@ -29,6 +29,7 @@ NODES = (
     ("su2", "M30b and M30a to vdd"),
     ("su3", "M30c to M30a to vdd"),
     ("pdb", "M42 to vss"),
+    ("pdi", "M51 to vdd"),
 )
 FIGURE = re.compile(r"(\w+)_pd_v=([-+\d.e]+)")
 

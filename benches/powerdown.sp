@@ -1,6 +1,7 @@
 mulvref power-down and wake-up
 .include $ROOT/cells/mulvref.sp
 .param pdedge=10n
+.csparam pdedge={pdedge}
 
 * SUPPLY, 10 OHM AND 1 NH
 vsup sup 0 pwl(0 0 10u {vdd})
@@ -19,7 +20,7 @@ cload vref 0 2p
 set num_threads=1
 save v(vref) v(pd) i(vsup) v(xdut.vreg) v(xdut.vbn) v(xdut.top) v(xdut.xcore.mid)
 + v(xdut.ng) v(xdut.nb) v(xdut.vset) v(xdut.vbw) v(xdut.vbp) v(xdut.xibias.nr) v(xdut.xibias.nr1)
-+ v(xdut.xstartup.sx) v(xdut.xstartup.sk) v(xdut.xstartup.su1) v(xdut.xstartup.su2) v(xdut.xstartup.su3) v(xdut.xpdsw.pdb)
++ v(xdut.xstartup.sx) v(xdut.xstartup.sk) v(xdut.xstartup.su1) v(xdut.xstartup.su2) v(xdut.xstartup.su3) v(xdut.xpdsw.pdb) v(xdut.pdi)
 run
 
 * POWERED DOWN
@@ -44,12 +45,14 @@ meas tran su1_pd_v find v(xdut.xstartup.su1) at=299u
 meas tran su2_pd_v find v(xdut.xstartup.su2) at=299u
 meas tran su3_pd_v find v(xdut.xstartup.su3) at=299u
 meas tran pdb_pd_v find v(xdut.xpdsw.pdb) at=299u
+meas tran pdi_pd_v find v(xdut.pdi) at=299u
 
-* WAKE-UP, LAST ENTRY INTO THE 1 % BAND
+* WAKE-UP, FROM THE MIDPOINT OF THE PD EDGE TO THE LAST ENTRY INTO THE 1 % BAND
 meas tran vref_wake_v find v(vref) at=399u
 let band = abs(v(vref) - vref_wake_v) - 0.01*vref_wake_v
+let t_release = 300u + pdedge/2
 meas tran t_band when band=0 cross=last from=300u to=399u
-let t_wake_us = (t_band - 300u)*1e6
+let t_wake_us = (t_band - t_release)*1e6
 print t_wake_us
 
 * PEAK OVER THE FINAL VALUE AFTER THE RELEASE

@@ -2,7 +2,7 @@
 .subckt mulvref vdd vss pd vref
 xprereg vdd vss vbn top vset ng nb vreg vreg mulvref_prereg
 xibias vreg vss vbw vbn vbp mulvref_ibias
-xcore vreg vss vbp vref pd top mulvref_core
-xstartup vdd vss ng nb vbw vbn vset vreg vref pd mulvref_startup
-xpdsw vdd vss pd ng nb vset vbw vbn vbp vreg vref mulvref_pdsw
+xcore vreg vss vbp vref pdi top mulvref_core
+xstartup vdd vss ng nb vbw vbn vset vreg vref pdi mulvref_startup
+xpdsw vdd vss pd ng nb vset vbw vbn vbp vreg vref pdi mulvref_pdsw
 .ends mulvref

@@ -6,16 +6,16 @@ ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = (
     ("xprereg", "mulvref_prereg", ("vdd", "vss", "vbn", "top", "vset", "ng", "nb", "vreg", "vreg")),
     ("xibias", "mulvref_ibias", ("vreg", "vss", "vbw", "vbn", "vbp")),
-    ("xcore", "mulvref_core", ("vreg", "vss", "vbp", "vref", "pd", "top")),
-    ("xstartup", "mulvref_startup", ("vdd", "vss", "ng", "nb", "vbw", "vbn", "vset", "vreg", "vref", "pd")),
-    ("xpdsw", "mulvref_pdsw", ("vdd", "vss", "pd", "ng", "nb", "vset", "vbw", "vbn", "vbp", "vreg", "vref")),
+    ("xcore", "mulvref_core", ("vreg", "vss", "vbp", "vref", "pdi", "top")),
+    ("xstartup", "mulvref_startup", ("vdd", "vss", "ng", "nb", "vbw", "vbn", "vset", "vreg", "vref", "pdi")),
+    ("xpdsw", "mulvref_pdsw", ("vdd", "vss", "pd", "ng", "nb", "vset", "vbw", "vbn", "vbp", "vreg", "vref", "pdi")),
 )
 PIN_NAMES = {
     "xprereg": ("vdd", "vss", "vbn", "top", "vset", "ng", "nb", "vfb", "vreg"),
     "xibias": ("vreg", "vss", "vbw", "vbn", "vbp"),
     "xcore": ("vreg", "vss", "vbp", "vref", "pd", "top"),
     "xstartup": ("vdd", "vss", "ng", "nb", "vbw", "vbn", "vset", "vreg", "vref", "pd"),
-    "xpdsw": ("vdd", "vss", "pd", "ng", "nb", "vset", "vbw", "vbn", "vbp", "vreg", "vref"),
+    "xpdsw": ("vdd", "vss", "pd", "ng", "nb", "vset", "vbw", "vbn", "vbp", "vreg", "vref", "pdi"),
 }
 NETS = ("vreg", "vbn", "vbp", "vbw", "top", "vset", "ng", "nb", "vref")
 

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "benches/crossings.toml"
 RUNS = ROOT / "build" / "signoff" / "mulvref-crossings" / "spec" / "model"
 OUTPUT = ROOT / "build" / "model_sweep"
+TABLE = ROOT / "model" / "sweep.csv"
 
 # FIGURES OF THE TABLE, AS THE MODEL BENCH PRINTS THEM
 COLUMNS = (
@@ -73,19 +74,15 @@ def main():
         for curve in ("model_psrr.csv", "model_noise.csv"):
             shutil.copy(run / curve, OUTPUT / f"{corner}_{curve}")
 
-    header = ["corner"] + [heading for _, heading, _ in COLUMNS]
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for cells in [header] + [[corner] + [cell(table[corner], name, form) for name, _, form in COLUMNS]
-                             for corner in table]:
-        lines.append("   * - " + cells[0])
-        lines.extend("     - " + text for text in cells[1:])
-    (OUTPUT / "table.rst").write_text("\n".join(lines) + "\n")
+    header = ["corner (make model-sweep)"] + [heading for _, heading, _ in COLUMNS]
+    rows = [[corner] + [cell(table[corner], name, form) for name, _, form in COLUMNS] for corner in table]
+    TABLE.write_text("\n".join(",".join(cells) for cells in [header] + rows) + "\n")
     with (OUTPUT / "figures.csv").open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["corner"] + [name for name, _, _ in COLUMNS])
         for corner, figures in table.items():
             writer.writerow([corner] + [figures.get(name, "") for name, _, _ in COLUMNS])
-    print(f"{len(table)} corners; table in {OUTPUT / 'table.rst'}, curves in {OUTPUT}")
+    print(f"{len(table)} corners; table in {TABLE.relative_to(ROOT)}, curves in {OUTPUT}")
     return 0
 
 

@@ -212,7 +212,7 @@ def test_block_deck_holds_vreg_at_its_operating_point():
     text, vectors, noise_nodes, checked = decks.block_deck("header.spice", "cells.spice", op)
     assert f"vhold_h vreg_h 0 dc {op['vreg']:.12g} ac 0" in text
     assert f"vhold_r vreg_r 0 dc {op['vreg']:.12g} ac 1" in text
-    assert "xcore_b vreg_b 0 vbpc_b vref_b pd_b top_b mulvref_core" in text
+    assert "xcore_b vreg_b 0 vbpc_b vref_b pdi_b top_b mulvref_core" in text
     assert "xprereg_tv vdd_tv 0 vbn_tv top_tv vset_tv ng_tv nb_tv vregl_tv vreg_tv mulvref_prereg" in text
     assert "xibias_tv vregl_tv 0 vbw_tv vbn_tv vbp_tv mulvref_ibias" in text
     assert set(noise_nodes) == {"vbp_h", "vbn_h", "vref_c", "vreg_p"}
