@@ -26,8 +26,8 @@ NODES = (
     ("sx", "M36 to vss"),
     ("sk", "M36b to vss"),
     ("su1", "M30a to vdd"),
-    ("su2", "M30b and M30a to vdd"),
-    ("su3", "M30c to M30a to vdd"),
+    ("su2", "M30a and M30b to vdd"),
+    ("su3", "M30a to M30c to vdd"),
     ("pdb", "M42 to vss"),
     ("pdi", "M51 to vdd"),
 )
@@ -48,11 +48,16 @@ def levels(corner):
     return found
 
 
+def level(value):
+    # a few uV either side of vss print as 0.000
+    return f"{0.0 if abs(value) < 5e-4 else value:.3f}"
+
+
 def main():
     table = {corner: levels(corner) for corner in CORNERS}
     lines = [",".join(["node (make pdlevels)", "held by"] + [f"{corner} V" for corner in CORNERS])]
     for name, holder in NODES:
-        lines.append(",".join([name, holder] + [f"{table[corner][name]:.3f}" for corner in CORNERS]))
+        lines.append(",".join([name, holder] + [level(table[corner][name]) for corner in CORNERS]))
     TABLE.write_text("\n".join(lines) + "\n")
     print(f"wrote {TABLE.relative_to(ROOT)}")
     return 0

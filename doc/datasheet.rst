@@ -24,8 +24,8 @@ Block diagram
 
     vdd ──┬───────────────────┬──────────────────────┐
           │                   │                      │
-       start-up ─vbn,vbw──► pre-regulator         power-down ◄── pd
-          │ lifts vref        │ vreg                 switches
+       start-up ─ng,vset─► pre-regulator          power-down ◄── pd
+          │ lifts vbw, vref   │ vreg                 switches
           │                   ├─────────┐
           │                   ▼         ▼
           │                 bias ─vbp─► core ──► vref (2 pF)
@@ -74,7 +74,7 @@ Operating conditions
    * - Load on vref
      - 2 pF, no DC current
    * - pd, high
-     - vdd, as run; the threshold of the pd inverter has not been characterised
+     - vdd, as run; pd passes two inverters, whose threshold has not been characterised
    * - pd, low
      - vss, as run
 
@@ -255,9 +255,14 @@ Application notes
 
 pd input
    pd is a vdd-level input with no internal pull-down, and it must never float.
-   A 1.8 V controller needs a level shifter. With pd high, vreg, vref and the
-   bias nodes are held at vss and the macro draws under 0.4 nA. After pd
-   falls, vref is within 1 % of its final value in 15.5 us at worst.
+   A 1.8 V controller needs a level shifter. pd passes two inverters inside
+   the macro, so a slow edge releases it near its midpoint. With pd high,
+   vreg, vref and the bias nodes are held at vss (benches/pdlevels.csv gives
+   every node). After pd falls, vref is within 1 % of its final value in
+   17.3 us at worst (sf, -40 C, 3.0 V, high res, 10 ns edge), 18.7 us over
+   30 mismatch samples there, and 18.7 us with a 10 us edge counted from its
+   midpoint, and never rises above its final value by more than 0.67 %
+   (fs, -40 C, 3.6 V, high res, 30 samples).
 
 Load on vref
    vref is a high-impedance node (0.7 to 1.9 Mohm at DC over the corners and

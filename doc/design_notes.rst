@@ -60,6 +60,7 @@ keeps the blocks and changes four things.
   divider M14 and M15 is at L 14 um.
 - The start-up injects into vbn and into the pair's gate vbw (a new port of
   mulvref_ibias), lifts vref, and has its pull-up gated by vreg, not top.
+  The revision below replaces it.
 
 Headroom and spread from the gm/ID tables
 -----------------------------------------
@@ -160,6 +161,113 @@ every row at the five corners and the crossings:
 - the wake time improved, 8.5 us at worst over the five corners against
   13.8 us
 
+Revision of the start-up and the pre-regulator
+----------------------------------------------
+
+A review of the second arrangement as built found that the start-up carried
+vref far past its final value when cold at 3.6 V, and that mismatch took the
+phase margin, the rejection peak near 2 MHz and both headroom rows to their
+limits (DR16 to DR19 in doc/design_review.rst). We changed the start-up, the
+pre-regulator and the power-down switches, and left the bias and the core as
+they were.
+
+Start-up
+~~~~~~~~
+
+Every kick is limited either to a level below the final value of the node it
+lifts or to a copy of a small kick current, so no kick can carry vref past its
+final value. All kicks stay on until vbn, the last node to come up, has
+reached its final value.
+
+- Kick current. Four W 0.42 um, L 20 um PMOS in series from vdd (the lowest,
+  M31, gated by pd) feed sx, which sits on two NMOS diodes, M32 and M32b. The
+  current is 0.22 to 0.68 uA over the corners. The lower diode's voltage sk
+  is the kick level, close to vbw's final value, since M32b has the same
+  length as the pair.
+- Followers from sx. M39 lifts the pair's gate vbw to about sk, which starts
+  the bias. M37, with its drain on vreg, lifts vset, so that the loop holds
+  vreg near sk + VSG5 while top is still low. M34 lifts vref to about sk
+  (0.85 to 1.0 V), below its least final value of 1.11 V, so the divider
+  has only the last 0.15 to 0.3 V to close.
+- Copies of the kick current from sk. M33 draws it out of ng, so M2 feeds
+  vreg before vbn is up. M33b and M33c stand in for M6 and M5s on nb and
+  vset while vbn is low.
+- Sense. M35 and M35b, five and two and a half vbn units, take sx and sk to
+  vss once vbn is up, and every follower and copy turns off. The kick
+  current then flows through M35 to vss, which adds about 0.4 uA to the
+  supply current at tt.
+
+The start-up has no device on top or mid, and its only devices on vdd are the
+PMOS stack and the drains of M39 and M34. The path from vdd through M34's
+gate capacitances to vref is the largest direct path above 10 kHz (-87 dB at
+100 kHz at tt), and it partly cancels the path through the bias below that.
+
+Pre-regulator and power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- M1 is two units and M3 six vbn units, and a 12 by 12 um MIM capacitor
+  (about 0.3 pF) sits on vbn. The vbn pole moves away from the crossover,
+  which lies near 2.2 MHz at ss, 125 C, 3.0 V and high res.
+- M5 is W 6 um at L 1 um, and M5r two W 7 um halves at L 0.5 um drawn on
+  either side of it. The density ratio of 9 (14 with M5 at W 4 um) keeps
+  vreg - top from growing with temperature, and the larger pair halves its
+  spread.
+- pd passes two inverters in the power-down block, and their output pdi
+  drives every clamp and the pd pins of the core and the start-up. A slow pd
+  edge then releases the macro at its midpoint, where powerdown now starts
+  the wake time.
+
+Figures
+~~~~~~~
+
+From ``signoff run`` on signoff/mulvref.toml (five corners) and
+signoff/mulvref_tight.toml (three crossings), on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst
+     - Where
+   * - vref's peak over its final value, ramps and pd edges
+     - 0.022 %
+     - ss_cold at -40 C and 3.6 V, 1 ms ramp
+   * - the same, 30 samples
+     - 0.67 %
+     - fs, -40 C, 3.6 V, high res, pd release
+   * - wake, 10 ns and 10 us pd edges
+     - 17.3 us nominal, 18.7 us over 30 samples
+     - sf, -40 C, 3.0 V, high res
+   * - start-up time after a 10 us ramp
+     - 14.9 us
+     - sf, -40 C, 3.0 V, high res
+   * - phase margin
+     - 69.4 deg at the corners, 80.6 deg over 30 samples at ss, 125 C, high res
+     - ff_hot
+   * - worst rejection, 1 kHz to 10 MHz
+     - -51.4 dB, -48.9 dB over 30 samples
+     - ss_hot_low_res
+   * - vdd - vreg and vreg - top over 30 samples
+     - 0.159 V and 0.156 V
+     - ss_hot_low_res and ss_cold
+   * - supply current
+     - 8.38 uA
+     - tt
+
+Power-down levels
+~~~~~~~~~~~~~~~~~
+
+``make pdlevels`` (benches/pdlevels.py) runs powerdown at the five corners and
+tabulates every node of the macro 1 us before pd is released. Every node is
+held by a switch, a resistor or a conducting device to vss or vdd, and none
+is held only by leakage. su1 to su3 sit at vdd through the always-on units of
+the kick current's stack, with M31 off below them.
+
+.. csv-table::
+   :file: ../benches/pdlevels.csv
+   :header-rows: 1
+
+
 Crossings
 ---------
 
@@ -174,669 +282,9 @@ pre-regulator and the core extracted from their layouts and the other blocks
 schematic. Every row is met at every crossing, the model's among them, and so
 is the stretch row ``psrr_dc`` (-83.1 dB at worst, at ss_hot_low_res).
 
-.. list-table::
+.. csv-table::
+   :file: ../benches/crossings.csv
    :header-rows: 1
-
-   * - corner
-     - vref V
-     - drift ppm/C
-     - PSRR 1 kHz dB
-     - PSRR 100 kHz dB
-     - PSRR DC dB
-     - PSRR 1 MHz dB
-     - model error dB
-     - vdd - vreg V
-     - vreg - top V
-     - PM deg
-     - GM dB
-     - open drift mV
-     - wake us
-     - start us
-     - start 1 us ramp V
-     - start 1 ms ramp V
-     - brown-out V
-     - step mV
-     - pd nA
-   * - tt
-     - 1.207
-     - 92.44
-     - -103.6
-     - -89.13
-     - -103.6
-     - -63.17
-     - 0.01773
-     - 0.6971
-     - 0.188
-     - 96.46
-     - 22.8
-     - 0.019
-     - 5.877
-     - 4.288
-     - 1.207
-     - 1.207
-     - 1.207
-     - 0.136
-     - 0.08805
-   * - ss_cold
-     - 1.244
-     - 137.8
-     - -104
-     - -90.09
-     - -104
-     - -62.7
-     - 0.3169
-     - 0.3592
-     - 0.1532
-     - 78.71
-     - 22.2
-     - 0.005
-     - 8.479
-     - 6.787
-     - 1.244
-     - 1.244
-     - 1.244
-     - 0.132
-     - 0.07881
-   * - ff_hot
-     - 1.189
-     - 25.84
-     - -98.69
-     - -88.92
-     - -98.69
-     - -62.3
-     - 0.009456
-     - 0.9887
-     - 0.2318
-     - 90.61
-     - 23.49
-     - 0.01
-     - 5.324
-     - 3.016
-     - 1.189
-     - 1.189
-     - 1.189
-     - 0.147
-     - 0.3302
-   * - ss_hot_low_res
-     - 1.297
-     - 45.12
-     - -83.11
-     - -84.29
-     - -83.11
-     - -55.57
-     - 0.01005
-     - 0.1865
-     - 0.2184
-     - 71.89
-     - 24.47
-     - 0.007
-     - 7.82
-     - 5.182
-     - 1.297
-     - 1.297
-     - 1.297
-     - 0.202
-     - 0.1729
-   * - ff_hot_high_res
-     - 1.112
-     - 212.7
-     - -99.2
-     - -87.49
-     - -99.2
-     - -57.75
-     - 0.01017
-     - 0.5524
-     - 0.2231
-     - 96.39
-     - 22.9
-     - 0.018
-     - 7.164
-     - 4.947
-     - 1.112
-     - 1.112
-     - 1.112
-     - 0.162
-     - 0.2956
-   * - ss_cold_3v6
-     - 1.263
-     - 58.33
-     - -105.3
-     - -90.54
-     - -105.3
-     - -65.73
-     - 0.2852
-     - 0.9187
-     - 0.1556
-     - 97.38
-     - 23.05
-     - 0.015
-     - 6.108
-     - 0.9319
-     - 1.263
-     - 1.263
-     - 1.263
-     - 0.118
-     - 0.09517
-   * - ff_hot_3v0
-     - 1.145
-     - 129
-     - -97.5
-     - -89.28
-     - -97.5
-     - -59.64
-     - 0.006429
-     - 0.482
-     - 0.2267
-     - 96.67
-     - 23
-     - 0.018
-     - 7.09
-     - 4.696
-     - 1.145
-     - 1.145
-     - 1.145
-     - 0.161
-     - 0.2956
-   * - sf_cold_3v0
-     - 1.243
-     - 88.16
-     - -103.9
-     - -92.99
-     - -103.9
-     - -69.5
-     - 0.0111
-     - 0.3565
-     - 0.1575
-     - 91.97
-     - 22.46
-     - 0.028
-     - 13.56
-     - 11.25
-     - 1.241
-     - 1.243
-     - 1.242
-     - 0.111
-     - 0.07872
-   * - sf_cold_3v6
-     - 1.243
-     - 88.12
-     - -106.9
-     - -92.45
-     - -107
-     - -70.67
-     - 0.01113
-     - 0.9565
-     - 0.1575
-     - 91.9
-     - 23.27
-     - 0.044
-     - 8.248
-     - 7.472
-     - 1.243
-     - 1.243
-     - 1.243
-     - 0.102
-     - 0.09506
-   * - sf_hot_3v0
-     - 1.225
-     - 88.16
-     - -91.77
-     - -93.3
-     - -91.76
-     - -59.47
-     - 0.002425
-     - 0.3366
-     - 0.2115
-     - 97.78
-     - 24.19
-     - 0.004
-     - 9.654
-     - 7.268
-     - 1.225
-     - 1.225
-     - 1.225
-     - 0.171
-     - 0.372
-   * - sf_hot_3v6
-     - 1.225
-     - 88.12
-     - -96.28
-     - -90.16
-     - -96.28
-     - -60.62
-     - 0.006067
-     - 0.9365
-     - 0.2116
-     - 97.83
-     - 24.62
-     - 0.032
-     - 8.125
-     - 5.699
-     - 1.225
-     - 1.225
-     - 1.225
-     - 0.155
-     - 0.3965
-   * - fs_cold_3v0
-     - 1.189
-     - 98.84
-     - -107.1
-     - -88.68
-     - -107.1
-     - -63.63
-     - 0.03109
-     - 0.4504
-     - 0.1724
-     - 95.97
-     - 21.62
-     - 0.024
-     - 5.438
-     - 1.85
-     - 1.189
-     - 1.189
-     - 1.189
-     - 0.134
-     - 0.07911
-   * - fs_cold_3v6
-     - 1.189
-     - 98.82
-     - -109.5
-     - -87.91
-     - -109.6
-     - -64.49
-     - 0.03205
-     - 1.05
-     - 0.1724
-     - 94.84
-     - 22.27
-     - 0.041
-     - 7.03
-     - 2.627
-     - 1.189
-     - 1.189
-     - 1.189
-     - 0.124
-     - 0.09546
-   * - fs_hot_3v0
-     - 1.169
-     - 98.84
-     - -97.41
-     - -88.84
-     - -97.41
-     - -56.39
-     - 0.01555
-     - 0.4337
-     - 0.2273
-     - 69.96
-     - 22.71
-     - 0
-     - 5.733
-     - 3.877
-     - 1.169
-     - 1.169
-     - 1.169
-     - 0.177
-     - 0.2439
-   * - fs_hot_3v6
-     - 1.169
-     - 98.82
-     - -100.6
-     - -86.67
-     - -100.6
-     - -57.08
-     - 0.02504
-     - 1.034
-     - 0.2274
-     - 75.32
-     - 23.07
-     - 0.001
-     - 2.759
-     - 2.344
-     - 1.169
-     - 1.169
-     - 1.169
-     - 0.163
-     - 0.2877
-   * - tt_cold_low_res
-     - 1.241
-     - 16.57
-     - -104.2
-     - -91.09
-     - -104.2
-     - -67.91
-     - 0.01661
-     - 0.3504
-     - 0.1679
-     - 88.2
-     - 22.09
-     - 0.007
-     - 7.439
-     - 5.281
-     - 1.241
-     - 1.241
-     - 1.241
-     - 0.12
-     - 0.07892
-   * - tt_cold_high_res
-     - 1.198
-     - 174.4
-     - -106.7
-     - -89.73
-     - -106.7
-     - -64.52
-     - 0.03067
-     - 0.4417
-     - 0.1628
-     - 99.43
-     - 21.94
-     - 0.024
-     - 7.171
-     - 5.26
-     - 1.198
-     - 1.198
-     - 1.198
-     - 0.122
-     - 0.0789
-   * - tt_hot_low_res
-     - 1.243
-     - 16.57
-     - -91.41
-     - -95.89
-     - -91.41
-     - -59.67
-     - 0.01402
-     - 0.2884
-     - 0.2248
-     - 95.8
-     - 23.58
-     - 0.009
-     - 7.364
-     - 4.746
-     - 1.243
-     - 1.243
-     - 1.243
-     - 0.174
-     - 0.211
-   * - tt_hot_high_res
-     - 1.164
-     - 174.4
-     - -97.14
-     - -88.03
-     - -97.14
-     - -56
-     - 0.01344
-     - 0.4565
-     - 0.2157
-     - 77.22
-     - 23.26
-     - 0.015
-     - 7.718
-     - 5.493
-     - 1.164
-     - 1.164
-     - 1.164
-     - 0.176
-     - 0.211
-   * - ss_cold_low_res
-     - 1.288
-     - 45.12
-     - -100.9
-     - -92.41
-     - -100.9
-     - -66.23
-     - 0.2437
-     - 0.2654
-     - 0.1588
-     - 91.77
-     - 22.43
-     - 0.007
-     - 7.779
-     - 5.87
-     - 1.288
-     - 1.288
-     - 1.288
-     - 0.134
-     - 0.07879
-   * - ss_hot_high_res
-     - 1.216
-     - 137.8
-     - -94.5
-     - -88.45
-     - -94.5
-     - -54.01
-     - 0.03377
-     - 0.3595
-     - 0.2086
-     - 61.87
-     - 23.64
-     - 0.02
-     - 8.362
-     - 5.987
-     - 1.216
-     - 1.216
-     - 1.216
-     - 0.188
-     - 0.1728
-   * - ff_cold_low_res
-     - 1.194
-     - 25.86
-     - -106.7
-     - -90.37
-     - -106.8
-     - -69.34
-     - 0.01181
-     - 0.435
-     - 0.1773
-     - 85.39
-     - 21.76
-     - 0.021
-     - 6.459
-     - 4.864
-     - 1.194
-     - 1.194
-     - 1.194
-     - 0.112
-     - 0.07899
-   * - ff_cold_high_res
-     - 1.152
-     - 212.7
-     - -108.8
-     - -89.54
-     - -108.9
-     - -66.21
-     - 0.0246
-     - 0.5238
-     - 0.1728
-     - 95.89
-     - 21.66
-     - 0.014
-     - 5.148
-     - 3.767
-     - 1.152
-     - 1.152
-     - 1.152
-     - 0.114
-     - 0.07901
-   * - ff_hot_low_res
-     - 1.189
-     - 25.86
-     - -94.87
-     - -92.49
-     - -94.87
-     - -61.53
-     - 0.002562
-     - 0.3889
-     - 0.2317
-     - 91.39
-     - 23.13
-     - 0.013
-     - 6.888
-     - 4.223
-     - 1.189
-     - 1.189
-     - 1.189
-     - 0.163
-     - 0.2957
-   * - sf_cold_low_res
-     - 1.268
-     - 14.67
-     - -102.2
-     - -93.44
-     - -102.2
-     - -70.74
-     - 0.02202
-     - 0.3042
-     - 0.1605
-     - 86.92
-     - 22.6
-     - 0.011
-     - 12.02
-     - 9.857
-     - 1.267
-     - 1.268
-     - 1.267
-     - 0.114
-     - 0.0787
-   * - sf_cold_high_res
-     - 1.224
-     - 167.2
-     - -105
-     - -92.87
-     - -105
-     - -68.21
-     - 0.009852
-     - 0.3964
-     - 0.1553
-     - 93.9
-     - 22.34
-     - 0.011
-     - 15.49
-     - 12.92
-     - 1.22
-     - 1.224
-     - 1.222
-     - 0.109
-     - 0.07872
-   * - sf_hot_low_res
-     - 1.27
-     - 14.67
-     - -86.64
-     - -95.29
-     - -86.64
-     - -60.44
-     - 0.0004183
-     - 0.241
-     - 0.2168
-     - 95.2
-     - 24.57
-     - 0.006
-     - 9.052
-     - 6.669
-     - 1.27
-     - 1.27
-     - 1.27
-     - 0.177
-     - 0.372
-   * - sf_hot_high_res
-     - 1.191
-     - 167.2
-     - -94.23
-     - -89.87
-     - -94.22
-     - -57.85
-     - 0.008604
-     - 0.4089
-     - 0.2076
-     - 85.38
-     - 24
-     - 0.003
-     - 10.18
-     - 7.721
-     - 1.191
-     - 1.191
-     - 1.191
-     - 0.168
-     - 0.372
-   * - fs_cold_low_res
-     - 1.213
-     - 16.52
-     - -105.9
-     - -89.65
-     - -105.9
-     - -65.74
-     - 0.1237
-     - 0.3988
-     - 0.1753
-     - 88.98
-     - 21.66
-     - 0.001
-     - 3.559
-     - 1.225
-     - 1.213
-     - 1.213
-     - 1.213
-     - 0.133
-     - 0.07912
-   * - fs_cold_high_res
-     - 1.17
-     - 184.1
-     - -108.1
-     - -87.89
-     - -108.1
-     - -61.72
-     - 0.09183
-     - 0.4895
-     - 0.1703
-     - 86.01
-     - 21.58
-     - 0.012
-     - 6.883
-     - 3.53
-     - 1.17
-     - 1.17
-     - 1.17
-     - 0.139
-     - 0.07909
-   * - fs_hot_low_res
-     - 1.215
-     - 16.52
-     - -94.5
-     - -92.47
-     - -94.5
-     - -58.55
-     - 0.00914
-     - 0.3376
-     - 0.2326
-     - 82.2
-     - 22.82
-     - 0.021
-     - 5.901
-     - 3.736
-     - 1.215
-     - 1.215
-     - 1.215
-     - 0.178
-     - 0.2439
-   * - fs_hot_high_res
-     - 1.135
-     - 184.1
-     - -99.17
-     - -86.85
-     - -99.17
-     - -54.12
-     - 0.02184
-     - 0.5062
-     - 0.2235
-     - 63.41
-     - 22.65
-     - 0.021
-     - 5.341
-     - 3.792
-     - 1.135
-     - 1.135
-     - 1.135
-     - 0.184
-     - 0.244
 
 vref stays within 1.112 to 1.297 V at every corner and crossing, PSRR at
 1 kHz is -83.1 dB or better, the phase margin is 61.9 deg or more (ss, 125 C,
@@ -952,537 +400,9 @@ same sweep (3.3 ppm/C at worst, at ff and 125 C), and ``model_op`` and
 the 27 crossings and collects the model bench's figures and curves into
 build/model_sweep/. Its table for the circuit as committed:
 
-.. list-table::
+.. csv-table::
+   :file: ../model/sweep.csv
    :header-rows: 1
-
-   * - corner
-     - vref V
-     - PSRR 1 kHz dB
-     - model 1 kHz dB
-     - error 1 kHz dB
-     - error 10 kHz dB
-     - error 100 kHz dB
-     - model DC dB
-     - noise 1 kHz nV/rtHz
-     - noise error dB
-     - .noise 0.1-10 Hz uV rms
-     - .noise 10 Hz-100 kHz uV rms
-     - 0.1-10 Hz uV rms
-     - 10 Hz-100 kHz uV rms
-     - model drift ppm/C
-     - loop UGF MHz
-   * - tt
-     - 1.2074
-     - -103.6
-     - -103.6
-     - 0.02
-     - 0.07
-     - 0.29
-     - -103.6
-     - 352
-     - 0.28
-     - 11.6
-     - 70.7
-     - 11.7
-     - 73.6
-     - 93
-     - 5.78
-   * - ss_cold
-     - 1.2438
-     - -104.0
-     - -103.7
-     - 0.32
-     - 0.51
-     - 0.54
-     - -103.7
-     - 304
-     - 0.28
-     - 10.1
-     - 56.9
-     - 10.2
-     - 59.4
-     - 139
-     - 2.27
-   * - ff_hot
-     - 1.1894
-     - -98.7
-     - -98.7
-     - 0.01
-     - 0.05
-     - 0.05
-     - -98.7
-     - 429
-     - 0.13
-     - 14.1
-     - 89.7
-     - 14.0
-     - 91.6
-     - 23
-     - 7.26
-   * - ss_hot_low_res
-     - 1.2974
-     - -83.1
-     - -83.1
-     - 0.01
-     - 0.07
-     - 0.22
-     - -83.1
-     - 447
-     - 0.33
-     - 14.8
-     - 92.3
-     - 14.0
-     - 89.4
-     - 45
-     - 2.04
-   * - ff_hot_high_res
-     - 1.1118
-     - -99.2
-     - -99.2
-     - 0.01
-     - 0.09
-     - 0.28
-     - -99.2
-     - 418
-     - 0.31
-     - 13.0
-     - 88.1
-     - 13.2
-     - 91.5
-     - 213
-     - 2.64
-   * - ss_cold_3v6
-     - 1.2628
-     - -105.3
-     - -105.0
-     - 0.29
-     - 0.40
-     - 0.32
-     - -105.1
-     - 306
-     - 0.23
-     - 10.4
-     - 57.8
-     - 10.4
-     - 60.0
-     - 58
-     - 6.25
-   * - ff_hot_3v0
-     - 1.1453
-     - -97.5
-     - -97.5
-     - 0.01
-     - 0.07
-     - 0.30
-     - -97.5
-     - 422
-     - 0.23
-     - 13.5
-     - 88.8
-     - 13.5
-     - 91.6
-     - 129
-     - 4.59
-   * - sf_cold_3v0
-     - 1.2430
-     - -103.9
-     - -103.9
-     - 0.01
-     - 0.05
-     - 0.72
-     - -103.9
-     - 309
-     - 0.25
-     - 10.3
-     - 53.6
-     - 10.4
-     - 56.0
-     - 85
-     - 5.05
-   * - sf_cold_3v6
-     - 1.2430
-     - -106.9
-     - -106.9
-     - 0.01
-     - 0.10
-     - 0.61
-     - -107.0
-     - 309
-     - 0.25
-     - 10.3
-     - 53.6
-     - 10.4
-     - 56.0
-     - 85
-     - 6.04
-   * - sf_hot_3v0
-     - 1.2250
-     - -91.8
-     - -91.8
-     - 0.00
-     - 0.07
-     - 0.69
-     - -91.8
-     - 433
-     - 0.18
-     - 13.9
-     - 88.8
-     - 13.3
-     - 87.6
-     - 85
-     - 3.22
-   * - sf_hot_3v6
-     - 1.2250
-     - -96.3
-     - -96.3
-     - 0.01
-     - 0.06
-     - 0.37
-     - -96.3
-     - 433
-     - 0.17
-     - 13.9
-     - 88.8
-     - 13.3
-     - 87.6
-     - 85
-     - 3.87
-   * - fs_cold_3v0
-     - 1.1886
-     - -107.1
-     - -107.1
-     - 0.03
-     - 0.03
-     - 0.25
-     - -107.1
-     - 297
-     - 0.50
-     - 10.1
-     - 58.7
-     - 10.5
-     - 62.9
-     - 100
-     - 6.50
-   * - fs_cold_3v6
-     - 1.1886
-     - -109.5
-     - -109.5
-     - 0.03
-     - 0.01
-     - 0.20
-     - -109.6
-     - 297
-     - 0.50
-     - 10.1
-     - 58.7
-     - 10.5
-     - 62.9
-     - 100
-     - 7.18
-   * - fs_hot_3v0
-     - 1.1694
-     - -97.4
-     - -97.4
-     - 0.02
-     - 0.13
-     - 0.36
-     - -97.4
-     - 430
-     - 0.23
-     - 13.8
-     - 91.4
-     - 13.9
-     - 94.0
-     - 100
-     - 1.88
-   * - fs_hot_3v6
-     - 1.1694
-     - -100.6
-     - -100.6
-     - 0.03
-     - 0.11
-     - 0.00
-     - -100.6
-     - 430
-     - 0.23
-     - 13.8
-     - 91.4
-     - 13.9
-     - 94.0
-     - 100
-     - 1.95
-   * - tt_cold_low_res
-     - 1.2408
-     - -104.2
-     - -104.2
-     - 0.02
-     - 0.05
-     - 0.35
-     - -104.2
-     - 304
-     - 0.34
-     - 10.5
-     - 57.8
-     - 10.7
-     - 60.9
-     - 15
-     - 8.01
-   * - tt_cold_high_res
-     - 1.1977
-     - -106.7
-     - -106.6
-     - 0.03
-     - 0.00
-     - 0.44
-     - -106.7
-     - 301
-     - 0.43
-     - 9.9
-     - 56.0
-     - 10.2
-     - 59.4
-     - 175
-     - 3.00
-   * - tt_hot_low_res
-     - 1.2432
-     - -91.4
-     - -91.4
-     - 0.01
-     - 0.07
-     - 0.83
-     - -91.4
-     - 437
-     - 0.08
-     - 14.4
-     - 91.0
-     - 14.0
-     - 90.7
-     - 15
-     - 6.26
-   * - tt_hot_high_res
-     - 1.1637
-     - -97.1
-     - -97.1
-     - 0.01
-     - 0.13
-     - 0.39
-     - -97.1
-     - 425
-     - 0.15
-     - 13.3
-     - 89.3
-     - 13.2
-     - 90.9
-     - 175
-     - 1.97
-   * - ss_cold_low_res
-     - 1.2878
-     - -100.9
-     - -100.6
-     - 0.24
-     - 0.40
-     - 0.18
-     - -100.6
-     - 309
-     - 0.15
-     - 10.7
-     - 58.7
-     - 10.7
-     - 60.6
-     - 45
-     - 7.46
-   * - ss_hot_high_res
-     - 1.2158
-     - -94.5
-     - -94.5
-     - 0.03
-     - 0.18
-     - 0.52
-     - -94.5
-     - 434
-     - 0.05
-     - 13.6
-     - 90.5
-     - 13.2
-     - 90.1
-     - 139
-     - 1.60
-   * - ff_cold_low_res
-     - 1.1938
-     - -106.7
-     - -106.7
-     - 0.01
-     - 0.00
-     - 0.30
-     - -106.8
-     - 300
-     - 0.48
-     - 10.4
-     - 57.0
-     - 10.7
-     - 61.0
-     - 23
-     - 8.41
-   * - ff_cold_high_res
-     - 1.1517
-     - -108.8
-     - -108.8
-     - 0.02
-     - 0.04
-     - 0.41
-     - -108.9
-     - 298
-     - 0.52
-     - 9.8
-     - 55.0
-     - 10.2
-     - 59.2
-     - 213
-     - 3.85
-   * - ff_hot_low_res
-     - 1.1893
-     - -94.9
-     - -94.9
-     - 0.00
-     - 0.05
-     - 0.40
-     - -94.9
-     - 429
-     - 0.12
-     - 14.1
-     - 89.7
-     - 14.0
-     - 91.6
-     - 23
-     - 6.75
-   * - sf_cold_low_res
-     - 1.2676
-     - -102.2
-     - -102.2
-     - 0.02
-     - 0.02
-     - 0.68
-     - -102.2
-     - 310
-     - 0.19
-     - 10.6
-     - 55.4
-     - 10.6
-     - 57.5
-     - 16
-     - 7.47
-   * - sf_cold_high_res
-     - 1.2241
-     - -105.0
-     - -105.0
-     - 0.01
-     - 0.08
-     - 0.73
-     - -105.0
-     - 310
-     - 0.30
-     - 10.1
-     - 51.9
-     - 10.2
-     - 54.4
-     - 164
-     - 3.28
-   * - sf_hot_low_res
-     - 1.2702
-     - -86.6
-     - -86.6
-     - 0.00
-     - 0.03
-     - 0.27
-     - -86.6
-     - 440
-     - 0.34
-     - 14.5
-     - 89.8
-     - 13.6
-     - 87.2
-     - 16
-     - 4.99
-   * - sf_hot_high_res
-     - 1.1907
-     - -94.2
-     - -94.2
-     - 0.01
-     - 0.10
-     - 0.53
-     - -94.2
-     - 429
-     - 0.06
-     - 13.4
-     - 87.8
-     - 13.0
-     - 87.7
-     - 164
-     - 2.35
-   * - fs_cold_low_res
-     - 1.2129
-     - -105.9
-     - -105.8
-     - 0.12
-     - 0.09
-     - 0.24
-     - -105.8
-     - 301
-     - 0.46
-     - 10.5
-     - 59.2
-     - 10.8
-     - 63.2
-     - 14
-     - 8.40
-   * - fs_cold_high_res
-     - 1.1701
-     - -108.1
-     - -108.0
-     - 0.09
-     - 0.03
-     - 0.29
-     - -108.0
-     - 295
-     - 0.53
-     - 9.9
-     - 58.3
-     - 10.2
-     - 62.5
-     - 186
-     - 2.52
-   * - fs_hot_low_res
-     - 1.2148
-     - -94.5
-     - -94.5
-     - 0.01
-     - 0.09
-     - 0.54
-     - -94.5
-     - 438
-     - 0.12
-     - 14.5
-     - 92.3
-     - 14.4
-     - 93.9
-     - 14
-     - 2.31
-   * - fs_hot_high_res
-     - 1.1350
-     - -99.2
-     - -99.2
-     - 0.02
-     - 0.15
-     - 0.33
-     - -99.2
-     - 425
-     - 0.31
-     - 13.3
-     - 90.8
-     - 13.5
-     - 93.9
-     - 186
-     - 1.64
 
 The largest PSRR errors are 0.32 dB at 1 kHz (ss_cold), 0.51 dB at 10 kHz
 (ss_cold) and 0.83 dB at 100 kHz (tt, 125 C, low res), and the largest noise
@@ -1490,7 +410,7 @@ error at 1 kHz is 0.53 dB (fs, -40 C, high res). The model's PSRR at DC is
 -83.1 dB at worst, on the transistors -83.1 dB. The phase margin is not taken
 from the model, because the fitted loop gain is least accurate near its
 crossover at the edge of the fitted band. With the planted Cc fault (see
-Other checks) the model's crossover falls from 5.8 to about 0.9 MHz at tt.
+Other checks) the model's crossover falls from 8.9 to about 1.0 MHz at tt.
 
 Design failures
 ---------------
@@ -1632,6 +552,92 @@ Opened copy that seemed to drift
    over a few hundred microseconds. Fix: tolerances of reltol 1e-6 and vntol
    1 nV in the loop bench, which hold the drift under 0.03 mV everywhere.
 
+Start-up overshoot cold at 3.6 V
+   After a 1 us ramp at fs, -40 C and 3.6 V, vref peaked at 1.328 V against a
+   final 1.189 V (DR16). Cause: the pull-up, gated by vreg, stayed strong
+   while vreg was low, sx rose towards vdd, and the followers from sx with
+   their drains at vdd overdrove vbn, vbw and vref. Fix: the start-up of the
+   revision, whose kicks stop at a level or at a copy of a small current.
+
+Relaxation with the revised pre-regulator
+   With M1 doubled and M5 enlarged but the old start-up, fs, -40 C, 3.6 V and
+   high res oscillated: vreg swung between 3.5 and 0.7 V and vref settled
+   only after 139 us, 6.9 % high. Cause: with top low, M5s holds vset at
+   vss, M5 conducts, nb goes high and M4 holds vreg at VSG5 (0.7 to 1.15 V),
+   below what the bias needs. The injectors then overdrove the bias until
+   top and vset rose, vreg shot up and everything fell back. Fix: the
+   follower M37 holds vset at the kick level while top is low, so the loop
+   itself holds vreg near sk + VSG5.
+
+A sense on the core that saw its own kick
+   A sense on mid, with a kick that pulled vbp down, left sx relaxing at tt
+   for 25 us and the wake at 44 us. Cause: the kick raised the core current
+   before the bias could hold itself up, so the sense let go too early,
+   the bias fell back and the kick came again. Fix: the sense sits on vbn,
+   which comes up last, and the bias is kicked at vbw by a follower that
+   cannot go past sk.
+
+One long pull-up against the sense
+   With the kick current from one W 0.42 um, L 20 um device gated by pd
+   (about 2 uA), sx stayed near 0.9 V after start-up at tt, the kicks stayed
+   half on and the loop rang near 2 MHz. Fix: four such devices in series
+   (0.22 to 0.68 uA) and a sense of five vbn units.
+
+vreg held by M4 while vbn was low
+   Without a copy of the kick current on nb, vreg sat at 1.05 V for 15 us at
+   tt. Cause: vset was lifted, so M5 was off, but M6 takes its gate from vbn,
+   which was still low, so nothing pulled nb down after vreg's rise had
+   coupled it up through Cc, and M4 held vreg. Fix: M33b stands in for M6
+   and M33c for M5s while the kick is on.
+
+Kick level above vbw's final value
+   With M32b at W 8 um, vref reached 4 % over its final value at fs, -40 C,
+   3.6 V and high res. Cause: sk lay above vbw's final value there, so the
+   bias ran high while the kicks were on, and vreg, railed at vdd by the ng
+   kick, collapsed to 1 V when the loop took over. Fix: M32b at W 16 um and
+   M32 four times the width of the followers, which lowers the kick level,
+   and the vset follower in place of a floor on vset, so the loop holds vreg
+   during the kick.
+
+Kick copy that spoiled the rejection above the crossover
+   A W 32 um, L 4 um copy on ng took ``psrr_worst`` at ss_hot_low_res from
+   -49.5 to -47.6 dB. Cause: its drain capacitance to vss keeps ng from
+   following vdd above the crossover, so M2's VSG carries the ripple. Fix:
+   W 2 um at L 0.5 um for about the same current.
+
+Kick into vref under mismatch
+   With M34 at four times M32's width, 3 of 40 samples at fs, -40 C, 3.6 V
+   and high res overshot 1 % (R14). Cause: vref was lifted to 1.7 % below
+   its final value, and top ran about 3 % high for 2 us while vbn lagged.
+   Fix: M34 as wide as M32. The wake at sf, -40 C, 3.0 V and high res rose
+   from 17.1 to 17.3 us.
+
+Model's direct path at second order
+   ``model_psrr_10k`` and ``model_psrr_100k`` read 9 and 21 dB with the new
+   start-up. Cause: the direct path from vdd to vref now has M34's
+   capacitive path cancelling the bias path below 10 kHz, with two pole
+   pairs above, and a second-order fit cannot follow it. Fix: the direct
+   term is fitted at fourth order, which brings every error under 1 dB.
+
+vreg - top growing with temperature
+   With M5 at W 4 um, vdd - vreg at ss_hot_low_res was 0.162 V nominal and
+   0.135 V in the worst sample, while vreg - top there was 0.238 V against
+   0.179 V at ss_cold. Cause: a density ratio of 14 between M5 and M5r adds
+   about 0.3 mV/K to vreg - top. Fix: M5 at W 6 um (ratio 9), which gives
+   0.171 to 0.234 V over the corners, and 0.159 and 0.156 V at worst over
+   the samples.
+
+A notch in the pre-regulator's top track
+   The redrawn pair failed met1.2 in KLayout and Magic, 0.095 um between the
+   top track's risers and M5r's source wires, on the same net. Fix: the
+   track leaves each M5r tap under its source wire.
+
+Release at the foot of a slow pd edge
+   With a 10 us pd edge the macro let go near pd = 0.6 V, and the wake
+   counted from the edge's midpoint was 20.0 us (R12). Fix: pd passes two
+   inverters, whose output drives every clamp, and the wake is counted from
+   the midpoint of the edge (18.7 us with a 10 us edge).
+
 Other checks
 ------------
 
@@ -1646,17 +652,16 @@ Monte Carlo row ``vref_sigma``, with the two blocks extracted, gives 5.9 to
 every sample lies within 1.101 to 1.310 V (``mismatch_level``). The PMOS
 diode M10 of the bias mirror is the term to enlarge first.
 
-Planted faults (``signoff run``, faults check): the start-up's vbn injector
-with its gate on vss fails ``startup``, Cc drawn at 14 by 14 um (about
+Planted faults (``signoff run``, faults check): the start-up's kick out of
+ng with its gate on vss fails ``startup``, Cc drawn at 14 by 14 um (about
 0.4 pF) in the schematic and the layout fails ``pm`` at every corner, and
 M15 drawn at the same-well spacing from M14 fails LVS of the core. With the
-Cc fault the model bench, run once by hand at tt and ss_hot_low_res, gave a
-crossover of 0.90 and 0.86 MHz and still met the transistors within 0.5 dB.
-M3 drawn at L 2 um, which moves the N gds3 term most (1.5 uS against 19 nS
-at tt, on the schematic), was tried first, but its gates no longer line up
-with the other vbn sinks and the layout script cannot route it without a
-redesign of that column, so the Cc slip is the circuit fault that moves a
-model figure.
+Cc fault the model bench at tt gives a crossover of 1.04 MHz against 1.06 MHz
+on the transistors (8.9 MHz without the fault) and still meets the
+transistors within 0.1 dB. M3 drawn at L 2 um, which moves the N gds3 term
+most, was tried first, but its gates no longer line up with the other vbn
+sinks and the layout script cannot route it without a redesign of that
+column, so the Cc slip is the circuit fault that moves a model figure.
 
 Start-up time (``start_time``, powerup): first written from the start of the
 10 us supply ramp, the row read 22.9 us at sf, -40 C, 3.0 V and high res
@@ -1698,8 +703,14 @@ Still open
 ----------
 
 - The bias, the start-up and the power-down switches are not drawn.
-- Mismatch is run at the five corners only, not at the crossings.
+- Mismatch is run at the five corners and at the three crossings of
+  signoff/mulvref_tight.toml, not at the other crossings.
 - The noise model reads low above about 200 kHz (see Model).
-- The second arrangement as built differs from the plan that was reviewed in
-  the start-up, the lengths of M5 and M5r, the divider, Cc, the loop probe
-  and the width of M1 and M2. Those changes have had no independent reading.
+- A supply dip from 3.6 V to 1.5 V for 5 us with 100 ns edges takes vref
+  1.02 % over its final value at sf, -40 C and high res (R15 in
+  doc/design_review.rst, a scratch deck, schematic). No row judges supply
+  dips yet, and the item stands in signoff/pending.
+- The second arrangement's own changes to the plan (the lengths of M5 and
+  M5r, the divider, Cc, the loop probe and the width of M1 and M2) have had
+  no independent reading of their own; the start-up and the pre-regulator
+  revision have (doc/design_review.rst).

@@ -397,3 +397,146 @@ the plan only, so those changes have had no independent reading.
      - The step goes from 3.0 V up and from 3.6 V down, away from the
        nearer end of the range, and back.
      - ``step_deviation`` and ``step_settle`` at five corners.
+
+Review of the second arrangement as built
+-----------------------------------------
+
+The second arrangement met every row at the five corners and 27 crossings. A
+later reading of it, with simulation, found four faults where no row looked.
+We mended them before drawing the rest of the macro. The start-up of R5 above
+is replaced by the one reviewed in the next section. Figures are from
+``signoff run`` on signoff/mulvref.toml and signoff/mulvref_tight.toml for the
+commit that holds this table, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 27 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - DR16
+     - The pull-up was gated by vreg, so it stayed strong while vreg was low,
+       and three followers from sx with their drains at vdd overdrove vbn,
+       vbw and vref. At fs, -40 C and 3.6 V a 1 us supply ramp took vref to
+       1.328 V against a final 1.189 V (+139 mV with the pre-regulator and
+       the core extracted), +157 mV with high res and +69 mV at ff. A pd
+       release did the same. An LDO that follows vref passes this to the
+       processor's rail.
+     - Major
+     - A new start-up whose kicks stop at a level below each node's final
+       value, or at a copy of a kick current of 0.22 to 0.68 uA, and which
+       lets go once vbn is up (doc/design_notes.rst).
+     - ``overshoot_ramp`` and ``overshoot_wake`` at the five corners and at
+       -40 C and 3.6 V, with 1 us and 1 ms ramps and 10 ns and 10 us pd
+       edges: 0.022 % at worst. In mulvref_tight at fs, -40 C, 3.6 V, high
+       res: 0.033 % nominal, 0.59 % (ramp) and 0.67 % (pd) at worst over 30
+       samples. Met.
+   * - DR17
+     - At ss, 125 C, 3.0 V and high res the nominal phase margin was
+       61.9 deg and fell to 55.6 deg over 30 samples, as the crossover moved
+       into the phase dip of the slow vbn paths.
+     - Major
+     - M1 in two units, so ng follows vdd further up, M3 in six vbn units,
+       and a 0.3 pF MIM capacitor on vbn, which moves the vbn pole away from
+       the crossover (now near 2.2 MHz there).
+     - ``pm_design`` and ``pm_samples`` in mulvref_tight: 81.9 deg nominal
+       and 80.6 deg at worst over 30 samples. ``pm_design`` at the five
+       corners: 69.4 deg at worst (ff_hot). Met.
+   * - DR18
+     - At ss_hot_low_res PSRR was -55.6 dB at 1 MHz but -45.3 dB at
+       1.78 MHz, and -41.6 dB in the worst of 30 samples. Above the
+       crossover vreg follows vdd through M2's capacitance.
+     - Major
+     - The changes of DR17 and DR19. The larger M5 raises the loop gain near
+       the crossover, and vdd - vreg grows where it was least.
+     - ``psrr_worst`` (1 kHz to 10 MHz, at most -50 dB): -51.4 dB at worst
+       (ss_hot_low_res). ``psrr_worst_samples`` (at most -45 dB): -48.9 dB
+       at worst. Met, with 1.4 dB to spare at the corner.
+   * - DR19
+     - Over 30 samples at ss_cold, 12 fell under the 0.15 V of vreg - top
+       (least 0.117 V), and at ss_hot_low_res vdd - vreg fell to 0.137 V.
+       M5 and M5r, at 1.2 and 1.5 um2, set the spread.
+     - Major
+     - M5 at W 6 um, L 1 um, and M5r as two W 7 um, L 0.5 um halves drawn on
+       either side of it. The density ratio fell from 14 to 9, so vreg - top
+       grows less with temperature.
+     - ``m2_headroom_samples`` and ``m11_headroom_samples`` at the five
+       corners: 0.159 and 0.156 V at worst. ``psrr_dc_samples`` (stretch):
+       -81.8 dB at worst. Met.
+
+Review of the start-up revision
+-------------------------------
+
+A reader who had no part in the revision got only the specification and a
+written plan with every netlist, and worked cases through it in ngspice of
+their own (135 crossings, 40 mismatch samples at two of them, supply dips and
+pd glitches). Names below are the committed ones. The plan called the vref
+follower M40, the vset follower M41 and the copies on nb and vset M38 and M42.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 27 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Covered by, status
+   * - R12
+     - Every clamp was an NMOS driven from pd, so with a 10 us pd edge the
+       macro let go only near pd = 0.6 V. At sf, -40 C, 3.0 V and high res
+       vref entered its band 25.0 us after the edge began, 20.0 us after its
+       midpoint.
+     - Major
+     - pd passes two inverters (M41, M42, M51, M52), and pdi drives every
+       clamp and the pd pins of the core and the start-up. powerdown counts
+       the wake from the midpoint of the pd edge.
+     - ``wake`` in mulvref_tight with 10 ns and 10 us edges. Met.
+   * - R13
+     - With a 10 ns pd edge the wake at that crossing was 17.1 us, and
+       18.3 us in the worst of 40 samples, since vref starts from the kick
+       level and the divider closes the rest.
+     - Minor
+     - None beyond R14, which lowers the kick level a little.
+     - ``wake_samples`` in mulvref_tight: 18.7 us at worst over 30 samples.
+       Met.
+   * - R14
+     - At fs, -40 C, 3.6 V and high res, 3 of 40 samples overshot 1 %
+       (worst +1.50 %). The vref follower, then four times M32's width,
+       lifted vref to 1.7 % below its final value, and top sat about 3 %
+       high for 2 us while vbn lagged vbp.
+     - Major
+     - M34 as wide as M32, so vref is lifted only to about sk.
+     - ``overshoot_ramp_samples`` and ``overshoot_wake_samples`` in
+       mulvref_tight: 0.59 and 0.67 % at worst. Met.
+   * - R15
+     - A supply dip from 3.6 to 1.5 V for 5 us with 100 ns edges at sf,
+       -40 C and high res gave +1.16 % on the plan's pre-regulator. In the
+       dip the loop saturates, nb sits at vss and vbp follows vreg down.
+       When vdd returns, vreg rises before M4 catches it and vbp lags, so
+       M11 lifts top.
+     - Major
+     - Not mended. On the committed circuit the case gives +1.02 %, and at
+       most 0.81 % over 12 corners at -40 C and 3.6 V with dips to 1.25 to
+       2.0 V (scratch deck through ``signoff sim``). A 75 fF capacitor from
+       vreg to vss took it to 0.87 % but cost 4 deg of phase margin at ss,
+       125 C and high res, and 0.2 dB of ``psrr_worst``. The dip lies
+       below the supply range.
+     - No row. Listed in signoff/pending as ``dip_recovery``.
+   * - R16
+     - ``psrr_worst`` at ss_hot_low_res was -49.5 dB against the row's
+       -50 dB with M5 at W 4 um.
+     - Major
+     - M5 at W 6 um (DR19).
+     - ``psrr_worst``: -51.4 dB. Met.
+
+The reader also ran, and found sound: the nominal overshoot at 135 crossings
+(at most 0.12 %), the kick level below the final vref everywhere, no stuck or
+oscillating state, M35's current at least 1.6 times the kick current,
+brown-outs with slow edges, pd glitches of 5 ns to 5 us, power-down current
+(at most 3.1 nA) with no floating node, and phase margin at 135 crossings
+(73.1 deg at worst). They did not check drift, noise, the headroom rows, the
+extracted layout, supply ramps slower than 1 ms, or pd below vdd level.

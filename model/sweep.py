@@ -35,7 +35,9 @@ COLUMNS = (
 def corners(path):
     # the included files first, as signoff adds them up
     data = tomllib.loads(path.read_text())
-    names = corners(ROOT / data["include"]) if "include" in data else []
+    included = data.get("include", [])
+    names = [name for file in ([included] if isinstance(included, str) else included)
+             for name in corners(ROOT / file)]
     return names + [corner["name"] for corner in data.get("corner", [])]
 
 

@@ -7,15 +7,15 @@ The pre-regulator and the core are drawn by gdstk scripts in layout/ and every r
 ```
  vdd ──┬──────────────────┬───────────────────────┐
        │                  │                       │
-    startup ─vbn,vbw─► prereg  M1..M6, M5r, Cc  pdsw ◄── pd
-     ▲  │ lifts vref      │ vreg (vfb joined)    clamps ng to vdd,
-     │  │                 ├────────────┐         nb, vset, vbw, vbn,
-     │  │                 ▼            ▼         vbp, vreg, vref to vss
-     │  │               ibias ──vbp──► core ──► vref (2 pF)
-     │  │           (R1, pair vbw)      │ top, mid clamped by pd
-     │  │                 │             └── top, back to prereg (M5r sets vset)
-     │  └─────────────────┘ vbn, back to prereg (M3, M6, M5s)
-     └── vreg, gates the start-up's pull-up
+    startup ─ng,nb,vset─► prereg  M1..M6, M5r, Cc  pdsw ◄── pd
+     ▲  │ lifts vbw, vref    │ vreg (vfb joined)    buffers pd to pdi,
+     │  │                    ├────────────┐         clamps ng to vdd,
+     │  │                    ▼            ▼         nb, vset, vbw, vbn,
+     │  │                  ibias ──vbp──► core ──► vref (2 pF)
+     │  │              (R1, pair vbw)      │ top, mid clamped by pdi
+     │  │                    │             └── top, back to prereg (M5r sets vset)
+     │  └────────────────────┘ vbw kicked by the start-up
+     └── vbn, which lets the start-up go once it is up
 ```
 
 ## Ports
@@ -31,35 +31,37 @@ The pre-regulator and the core are drawn by gdstk scripts in layout/ and every r
 
 | Block | File | Ports | Contents |
 |---|---|---|---|
-| mulvref_prereg | cells/mulvref_prereg.sp, layout/mulvref_prereg.py | vdd vss vbn top vset ng nb vfb vreg | M1 and M2 mirror from vdd (1:8), M3 from vbn, follower M5 (source vfb), sink M6, shunt M4, set-point diode M5r from top with its sink M5s, Miller capacitor Cc of about 60 fF |
+| mulvref_prereg | cells/mulvref_prereg.sp, layout/mulvref_prereg.py | vdd vss vbn top vset ng nb vfb vreg | M1 and M2 mirror from vdd (2:8), M3 from vbn, follower M5 (source vfb), sink M6, shunt M4, set-point diode M5r from top in two halves around M5 with its sink M5s, Miller capacitor Cc of about 60 fF, 0.3 pF on vbn |
 | mulvref_ibias | cells/mulvref_ibias.sp | vreg vss vbw vbn vbp | beta multiplier with its 1:8 pair (gate vbw) in weak inversion, R1 of 150 kohm, PMOS mirror from vreg, vbn diode M16 for the long mirrors |
-| mulvref_core | cells/mulvref_core.sp, layout/mulvref_core.py | vreg vss vbp vref pd top | M11 from vbp, NMOS diode M13 and short PMOS diode M12 in series, halving divider M15 over M14, pd clamps on top and mid |
-| mulvref_startup | cells/mulvref_startup.sp | vdd vss vbw vbn vreg vref pd | weak pull-up gated by pd and vreg, sense on vbn, followers into vbn, vbw and vref |
-| mulvref_pdsw | cells/mulvref_pdsw.sp | vdd vss pd ng nb vset vbw vbn vbp vreg vref | pd inverter and the clamps |
+| mulvref_core | cells/mulvref_core.sp, layout/mulvref_core.py | vreg vss vbp vref pd top | M11 from vbp, NMOS diode M13 and short PMOS diode M12 in series, halving divider M15 over M14, clamps on top and mid (pd pin wired to pdi) |
+| mulvref_startup | cells/mulvref_startup.sp | vdd vss ng nb vbw vbn vset vreg vref pd | kick current of 0.2 to 0.7 uA, followers that lift vbw, vset and vref no further than the kick level, copies of the kick current out of ng, nb and vset, sense on vbn (pd pin wired to pdi) |
+| mulvref_pdsw | cells/mulvref_pdsw.sp | vdd vss pd ng nb vset vbw vbn vbp vreg vref pdi | two inverters that buffer pd to pdi, and the clamps |
 | mulvref | cells/mulvref.sp | vdd vss pd vref | the top, which only wires the blocks and joins vfb to vreg |
 
 ## Results
 
-The table gives the worst figure of `signoff run signoff/mulvref.toml` over its five corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high res and cap), ff_hot (ff, 3.6 V, 125 C, low res and cap), ss_hot_low_res (ss, 3.0 V, 125 C, low res and cap) and ff_hot_high_res (ff, 3.0 V, 125 C, high res and cap). The pre-regulator and the core are extracted from their layouts (capacitance only), the other blocks are schematic, so signoff labels the rows as met on the schematic. The mismatch rows take 30 fixed-seed samples at each corner. The tightest project rows are vreg - top at ss_cold, 0.153 V against 0.15 V, and the mismatch sample window, whose highest sample is 1.310 V at ss_hot_low_res against 1.32 V.
+The table gives the worst figure of `signoff run signoff/mulvref.toml` over its five corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high res and cap), ff_hot (ff, 3.6 V, 125 C, low res and cap), ss_hot_low_res (ss, 3.0 V, 125 C, low res and cap) and ff_hot_high_res (ff, 3.0 V, 125 C, high res and cap). The pre-regulator and the core are extracted from their layouts (capacitance only), the other blocks are schematic, so signoff labels the rows as met on the schematic. The mismatch rows take 30 fixed-seed samples at each corner. The tightest project rows are vreg - top over the mismatch samples at ss_cold, 0.156 V against 0.15 V, the worst rejection from 1 kHz to 10 MHz at ss_hot_low_res, -51.4 dB against -50 dB, and the mismatch sample window, whose highest sample is 1.310 V at ss_hot_low_res against 1.32 V.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| PSRR at 1 kHz | at most -65 dB | -83.1 dB | ss_hot_low_res | psrr |
-| PSRR at DC (stretch) | at most -80 dB | -83.1 dB | ss_hot_low_res | psrr |
+| PSRR at 1 kHz | at most -65 dB | -85.9 dB | ss_hot_low_res | psrr |
+| PSRR at DC (stretch) | at most -80 dB | -85.9 dB | ss_hot_low_res | psrr |
 | Temperature coefficient, box method, -40 to 125 C | at most 300 ppm/C | 213 ppm/C | ff_hot_high_res | tempco |
-| Supply current | at most 30 uA at tt | 7.2 uA | tt | powerup |
-| Power-down current | at most 200 nA | 0.33 nA | ff_hot | powerdown |
-| Wake-up to within 1 % | at most 20 us | 8.5 us | ss_cold | powerdown |
-| Output sigma under mismatch | at most 12 mV | 6.5 mV | ss_hot_low_res | mismatch |
-| Pre-regulator phase margin | at least 55 deg | 71.9 deg | ss_hot_low_res | loop |
-| vref at tt | 1.14 to 1.26 V | 1.207 V | tt | powerup |
+| Supply current | at most 30 uA at tt | 8.4 uA | tt | powerup |
+| Power-down current | at most 200 nA | 2.8 nA | ff_hot | powerdown |
+| Wake-up to within 1 % | at most 20 us | 15.4 us | ss_cold | powerdown |
+| Output sigma under mismatch | at most 12 mV | 6.3 mV | ss_hot_low_res | mismatch |
+| Pre-regulator phase margin | at least 55 deg | 69.4 deg | ff_hot | loop |
+| vref at tt | 1.14 to 1.26 V | 1.208 V | tt | powerup |
 | vref at every corner | 1.08 to 1.32 V | 1.112 to 1.297 V | ff_hot_high_res, ss_hot_low_res | powerup |
 | vref 20 us after a 1 us and a 1 ms ramp | 1.08 to 1.32 V | 1.112 to 1.297 V | ff_hot_high_res, ss_hot_low_res | powerup |
-| Model against transistors, PSRR at 1 kHz | at most 3 dB | 0.32 dB | ss_cold | model |
+| Model against transistors, PSRR at 1 kHz | at most 3 dB | 0.05 dB | ff_hot | model |
+| vref's peak over its final value, ramps and pd release (project row) | at most 1 % | 0.02 % | ss_cold at -40 C and 3.6 V | powerup, powerdown |
+| Worst PSRR from 1 kHz to 10 MHz (project row) | at most -50 dB | -51.4 dB | ss_hot_low_res | psrr |
 
-The project's own rows hold the operating point of the small-signal, drift and model benches, the vref of every mismatch sample, the loop's gain margin and the drift of a copy with every loop opened, the headroom on either side of vreg, the released start-up, the start-up time, the brown-out recovery, the settled vref after power-down, the core's inner nodes and the clamped ports in power-down, the positive loop through the bias, PSRR at 100 kHz and 1 MHz, a 100 mV supply step, and the model's agreement at 10 and 100 kHz, on noise at 1 kHz and on drift. They are listed with the rows above in signoff/mulvref.toml, and all of them are met at the five corners. The drawn blocks have configurations of their own (signoff/mulvref_prereg.toml and signoff/mulvref_core.toml), with zero DRC errors, an LVS match and one rejection row each, and both end in SIGNOFF PASS. The pre-regulator is 50.0 by 35.8 um and the core 84.9 by 19.2 um.
+The project's own rows hold the operating point of the small-signal, drift and model benches, the vref of every mismatch sample, the loop's gain margin and the drift of a copy with every loop opened, the headroom on either side of vreg, the released start-up, vref's peak over its final value after supply ramps and pd releases, the start-up time, the brown-out recovery, the settled vref after power-down, the core's inner nodes and the clamped ports in power-down, the positive loop through the bias, PSRR at 100 kHz and 1 MHz and the worst PSRR up to 10 MHz (with 30 samples at ss_hot_low_res), the headroom rows and PSRR at DC over 30 samples, a 100 mV supply step, and the model's agreement at 10 and 100 kHz, on noise at 1 kHz and on drift. They are listed with the rows above in signoff/mulvref.toml, and all of them are met at the five corners. The drawn blocks have configurations of their own (signoff/mulvref_prereg.toml and signoff/mulvref_core.toml), with zero DRC errors, an LVS match and one rejection row each, and both end in SIGNOFF PASS. The pre-regulator is 55.5 by 46.6 um and the core 84.9 by 19.2 um. signoff/mulvref_tight.toml holds the rows that bind at three crossings: the overshoot at fs, -40 C, 3.6 V and high res (also over 30 samples, 0.67 % at worst), the phase margin at ss, 125 C, 3.0 V and high res (81.9 deg, 80.6 deg over 30 samples), and the wake and start-up time at sf, -40 C, 3.0 V and high res (17.3 and 14.9 us, 18.7 us over 30 samples).
 
-The crossings of the ranges (`make crossings`, 27 cases beyond the five corners, with the drawn blocks extracted) meet every row, the stretch row among them. Their table is in doc/design_notes.rst.
+The crossings of the ranges (`make crossings`, 28 cases beyond the five corners, with the drawn blocks extracted) are tabulated in benches/crossings.csv, which doc/design_notes.rst includes.
 
 The model (model/mulvref_model.py) gives PSRR against frequency as the sum of a path through vreg (M2's drain conductance, the N gds3 mirror path and the path through the bias, over vreg's closed-loop admittance, times vreg to vref) and the direct path from vdd to vref, with noise from each block's .noise and drift from the core's gate voltages. Its bench, `model`, measures every term at the same corner from copies of the macro with one wire held or driven. doc/datasheet.rst gives the electrical characteristics, curves and application notes.
 
@@ -67,9 +69,9 @@ The full table, with least and greatest figures, is written to build/signoff/mul
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this kind of machine, which judges what the project builds against the limits of the specification. Only SIGNOFF PASS is signed off. `signoff run` ends in SIGNOFF PASS on all three configurations in signoff/, and signoff/pending is empty. The planted faults are the start-up injector with its gate on vss (fails `startup`), Cc drawn at 14 by 14 um in the schematic and the layout (fails `pm`, and moves the model's loop crossover from 5.8 to about 0.9 MHz at tt) and the core's divider wells merged in the layout (fails LVS).
+The project needs `signoff`, the sign-off command installed on this kind of machine, which judges what the project builds against the limits of the specification. Only SIGNOFF PASS is signed off. `signoff run` ends in SIGNOFF PASS on all four configurations in signoff/. signoff/pending holds one project item, the overshoot after a short supply dip below the supply range (R15 in doc/design_review.rst), which no row judges yet. The planted faults are the start-up's kick out of ng with its gate on vss (fails `startup`), Cc drawn at 14 by 14 um in the schematic and the layout (fails `pm`, and moves the model's loop crossover from 8.9 to about 1.0 MHz at tt) and the core's divider wells merged in the layout (fails LVS).
 
-`signoff run signoff/mulvref.toml --release` was run once, on commit 8e9e0e8, and ended in SIGNOFF PASS: the lock, 38 spec items at the five corners and both planted faults of that configuration passed, with nothing pending. The two model rows on drift and supply current were added after it and have passed only in the ordinary runs. The release check was not run on the two block configurations, whose ordinary runs end in SIGNOFF PASS.
+`signoff run signoff/mulvref.toml --release` was run once, on commit 8e9e0e8 before the revision of the start-up and the pre-regulator, and ended in SIGNOFF PASS: the lock, 38 spec items at the five corners and both planted faults of that configuration passed, with nothing pending. The two model rows on drift and supply current were added after it and have passed only in the ordinary runs. The release check was not run on the two block configurations, whose ordinary runs end in SIGNOFF PASS.
 
 ## Use
 
@@ -80,7 +82,7 @@ python3 -m pip install numpy pytest gdstk matplotlib
 make test
 ```
 
-`make test` runs the unit tests of the measurement scripts and the model, draws the two blocks (`make layout`, into build/gds/) and then `signoff run` on every configuration in signoff/, and is what CI runs. `make` runs the six main benches at tt and prints their figures. `make crossings` runs every row at the crossings of the ranges, and `make model-sweep` runs them too and collects the model's figures and its PSRR and noise curves at every corner and crossing into build/model_sweep/. `make gmid` writes the gm/ID tables to build/gmid/ and prints the headroom estimate, `make r1scan` runs tempco at tt with R1 scaled by 0.85, 1.01 and 1.15, `make mismatch-terms` gives the term-by-term mismatch budget at tt, and `make plots` remakes the PNG plots in doc/ (it needs matplotlib).
+`make test` runs the unit tests of the measurement scripts and the model, draws the two blocks (`make layout`, into build/gds/) and then `signoff run` on every configuration in signoff/, and is what CI runs. `make` runs the six main benches at tt and prints their figures. `make crossings` runs every row at the crossings of the ranges, `make pdlevels` tabulates every node's level in power-down at the five corners, and `make model-sweep` runs them too and collects the model's figures and its PSRR and noise curves at every corner and crossing into build/model_sweep/. `make gmid` writes the gm/ID tables to build/gmid/ and prints the headroom estimate, `make r1scan` runs tempco at tt with R1 scaled by 0.85, 1.01 and 1.15, `make mismatch-terms` gives the term-by-term mismatch budget at tt, and `make plots` remakes the PNG plots in doc/ (it needs matplotlib).
 
 | Folder | Holds |
 |---|---|
