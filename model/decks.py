@@ -215,7 +215,10 @@ def block_deck(signoff_header, signoff_netlist, op):
     # vref moves and vreg is compared in its place.
     copies = sorted({line.split()[0].rsplit("_", 1)[1] for line in lines if line.startswith("xcore_")})
     checked = {copy: ("vreg" if copy == "p" else "vref") for copy in copies}
-    lines += [".control", "set num_threads=1", "op"]
+    # Fourteen copies in one matrix need more than the default 100 Newton steps
+    # at the cold corners; past them ngspice falls back to a transient op that
+    # left every copy some 10 mV off the macro's vref.
+    lines += [".options itl1=1000", ".control", "set num_threads=1", "op"]
     lines += [f"let check_{copy} = v({net(copy, name)})" for copy, name in checked.items()]
     lines += ["print " + " ".join(f"check_{copy}" for copy in checked)]
     lines += [
