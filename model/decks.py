@@ -25,6 +25,14 @@ OP_NETS = {net: f"xdut.{net}" for net in NETS if net != "vref"}
 OP_NETS["vref"] = "vref"
 
 
+# A copy with vreg held at the macro's value amplifies any error of that value
+# by the loop gain at nb. At the default reltol of 1e-3 the macro's vreg came
+# out up to 2 mV apart between runs, which moved nb by 0.2 V in the held copies
+# and put vref's rejection 3 dB off the macro's at 100 kHz (tt, 125 C, high
+# res), so the macro's operating point is solved to tight tolerances.
+TOLERANCES = ".options reltol=1e-6 vntol=1e-9 abstol=1e-15"
+
+
 def pins_on(name):
     return [(instance, pin) for instance, _, nets in BLOCKS
             for pin, wired in zip(PIN_NAMES[instance], nets) if wired == name]
@@ -81,7 +89,7 @@ def macro_deck(signoff_header, signoff_netlist):
               "vpd pdin 0 0", "rpd pdin pd 1k",
               "xdut vdd 0 pd vref mulvref", "cload vref 0 2p",
               ".nodeset v(vref)=1.22 v(xdut.vreg)=2.6 v(xdut.vbn)=1.0 v(xdut.vbp)=1.5 v(xdut.ng)=2.5 v(xdut.nb)=0.8",
-              ".control", "set num_threads=1", "set numdgt=12", "op"]
+              TOLERANCES, ".control", "set num_threads=1", "set numdgt=12", "op"]
     for name, node in OP_NETS.items():
         lines.append(f"let op_{name} = v({node})")
     lines.append("let op_idd = -i(vsup)")
