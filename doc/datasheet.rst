@@ -56,7 +56,7 @@ Pins
      - high powers the macro down and pulls vreg and vref to vss
    * - vref
      - output
-     - 1.207 V at tt
+     - 1.208 V at tt
      - reference voltage, for a capacitive load of 2 pF and no DC load
 
 Operating conditions
@@ -85,10 +85,10 @@ The typical column is the tt corner (3.3 V, 27 C). The five corners are tt,
 ss_cold (ss, 3.0 V, -40 C, high res and cap), ff_hot (ff, 3.6 V, 125 C, low
 res and cap), ss_hot_low_res (ss, 3.0 V, 125 C, low res and cap) and
 ff_hot_high_res (ff, 3.0 V, 125 C, high res and cap), from ``signoff run
-signoff/mulvref.toml``. The crossings are the 27 further cases of ``make
+signoff/mulvref.toml``. The crossings are the 28 further cases of ``make
 crossings`` (sf and fs at both temperature ends and both supplies, res and
-cap against every process at both ends, ss cold at 3.6 V and ff hot at
-3.0 V). Every figure is extracted unless the source column says otherwise.
+cap against every process at both ends, ss cold at 3.6 V, ff hot at 3.0 V,
+and fs cold at 3.6 V with high res and cap). Every figure is extracted unless the source column says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -100,102 +100,112 @@ cap against every process at both ends, ss cold at 3.6 V and ff hot at
      - Worst, with crossings
      - Bench, source
    * - vref
-     - 1.207 V
+     - 1.208 V
      - 1.112 to 1.297 V
      - 1.112 to 1.297 V
      - powerup
    * - vref sigma, mismatch (30 samples a corner)
-     - 6.1 mV
-     - 6.5 mV (ss_hot_low_res)
+     - 5.7 mV
+     - 6.3 mV (ss_hot_low_res)
      - not run
      - mismatch
    * - vref of any mismatch sample
      -
-     - 1.101 to 1.310 V
+     - 1.099 to 1.310 V
      - not run
      - mismatch
    * - Drift, box method, -40 to 125 C
-     - 92 ppm/C
+     - 94 ppm/C
      - 213 ppm/C (ff_hot_high_res)
      - 213 ppm/C
-     - tempco; the model gives 93 and 213 ppm/C
+     - tempco; the model gives 95 and 213 ppm/C
    * - Supply current
-     - 7.2 uA
-     - 10.7 uA (ff_hot, small-signal operating point)
-     - 10.7 uA
+     - 8.4 uA
+     - 12.3 uA (ff_hot, small-signal operating point)
+     - 12.3 uA
      - powerup at tt, psrr elsewhere
    * - Power-down current
-     - 0.09 nA
-     - 0.33 nA (ff_hot)
-     - 0.40 nA (sf, 125 C, 3.6 V)
+     - 0.10 nA
+     - 2.8 nA (ff_hot)
+     - 5.5 nA (sf, 125 C, 3.6 V)
      - powerdown
-   * - Wake-up, pd release to 1 % of final
-     - 5.9 us
-     - 8.5 us (ss_cold)
-     - 15.5 us (sf, -40 C, 3.0 V, high res)
-     - powerdown
+   * - Wake-up, middle of the pd edge to 1 % of final
+     - 9.8 us
+     - 15.4 us (ss_cold)
+     - 17.4 us, 18.5 us with a 10 us pd edge (sf, -40 C, 3.0 V, high res)
+     - powerdown; 18.7 us over 30 samples there
    * - Start-up, end of a 10 us ramp to 1 % of final
-     - 4.3 us
-     - 6.8 us (ss_cold)
-     - 12.9 us (sf, -40 C, 3.0 V, high res)
+     - 7.1 us
+     - 13.1 us (ss_cold)
+     - 14.7 us (sf, -40 C, 3.0 V, high res)
      - powerup
+   * - vref's peak over its final value, 1 us and 1 ms ramps and 10 ns and 10 us pd edges
+     - 0.020 %
+     - 0.023 % (ss_cold at -40 C and 3.6 V, 1 ms ramp)
+     - 0.036 % (fs, -40 C, 3.6 V, high res)
+     - powerup, powerdown; 0.61 % over 30 samples at that crossing
    * - PSRR at DC (1 Hz)
-     - -103.6 dB
-     - -83.1 dB (ss_hot_low_res)
-     - -83.1 dB
+     - -107.4 dB
+     - -85.9 dB (ss_hot_low_res)
+     - -85.9 dB
      - psrr
    * - PSRR at 1 kHz
-     - -103.6 dB
-     - -83.1 dB (ss_hot_low_res)
-     - -83.1 dB
-     - psrr; the model is within 0.32 dB
+     - -106.9 dB
+     - -85.9 dB (ss_hot_low_res)
+     - -85.9 dB
+     - psrr; the model is within 0.38 dB
    * - PSRR at 100 kHz
-     - -89.1 dB
-     - -84.3 dB (ss_hot_low_res)
-     - -84.3 dB
-     - psrr; the model is within 0.83 dB
+     - -79.6 dB
+     - -78.2 dB (ff_hot_high_res)
+     - -78.0 dB (fs, 125 C, high res)
+     - psrr; the model is within 0.27 dB
    * - PSRR at 1 MHz
-     - -63.2 dB
-     - -55.6 dB (ss_hot_low_res)
-     - -54.0 dB (ss, 125 C, high res)
+     - -65.6 dB
+     - -58.2 dB (ss_hot_low_res)
+     - -57.0 dB (fs, 125 C, high res)
      - psrr
+   * - Worst PSRR from 1 kHz to 10 MHz
+     - -57.6 dB
+     - -50.6 dB (ss_hot_low_res)
+     - -50.6 dB
+     - psrr; -48.1 dB over 30 samples at ss_hot_low_res
    * - Noise density at 1 kHz
-     - 352 nV/rtHz
-     - 447 nV/rtHz (ss_hot_low_res)
-     - 447 nV/rtHz
-     - model bench, .noise of the macro; the model is within 0.53 dB
+     - 351 nV/rtHz
+     - 442 nV/rtHz (ss_hot_low_res)
+     - 442 nV/rtHz
+     - model bench, .noise of the macro; the model is within 0.69 dB
    * - Noise, 0.1 to 10 Hz
      - 11.6 uV rms
-     - 14.8 uV rms (ss_hot_low_res)
-     - 14.8 uV rms
+     - 14.6 uV rms (ss_hot_low_res)
+     - 14.6 uV rms
      - model bench, .noise of the macro integrated
    * - Noise, 10 Hz to 100 kHz
      - 71 uV rms
-     - 92 uV rms (ss_hot_low_res)
-     - 92 uV rms
+     - 91 uV rms (ss_hot_low_res)
+     - 92 uV rms (fs, 125 C, low res)
      - model bench, .noise of the macro integrated
    * - vref output resistance at DC
      - 0.91 Mohm
-     - 1.22 Mohm (ss_cold)
-     - 1.91 Mohm (sf, -40 C, 3.0 V, high res)
+     - 1.21 Mohm (ss_cold)
+     - 1.89 Mohm (sf, -40 C, 3.0 V, high res)
      - model bench, a current into vref with vreg held, value at DC of its fit
    * - Pre-regulator phase margin
-     - 96 deg
-     - 72 deg (ss_hot_low_res)
-     - 62 deg (ss, 125 C, high res)
-     - loop
+     - 77.5 deg
+     - 74.6 deg (ff_hot)
+     - 69.9 deg (ff, -40 C, 3.0 V, low res)
+     - loop; 87.7 deg over 30 samples at ss, 125 C, high res
    * - Pre-regulator gain margin
-     - 22.8 dB
-     - 22.2 dB (ss_cold)
-     - 21.6 dB (fs, -40 C, high res)
+     - 20.7 dB
+     - 19.6 dB (ss_cold)
+     - 19.4 dB (fs, -40 C, 3.0 V, low res)
      - loop
    * - vref after a 100 mV step on vdd in 10 ns
-     - 0.14 mV
-     - 0.20 mV (ss_hot_low_res)
-     - 0.20 mV
+     - 0.11 mV
+     - 0.17 mV (ss_hot_low_res)
+     - 0.17 mV
      - step
    * - Area, pre-regulator
-     - 49.98 by 35.82 um
+     - 55.49 by 46.62 um
      -
      -
      - layout/mulvref_prereg.py
@@ -209,7 +219,8 @@ The power-down current is the vdd current 150 to 200 us after pd rises,
 including the leakage of every clamp. The supply current at the other
 corners is that of the small-signal benches' operating point, which the
 rows ``psrr_op_current`` and ``loop_op_current`` hold at 3.6 uA or more.
-The mismatch rows are run at the five corners only.
+The mismatch rows are run at the five corners, and the overshoot, phase
+margin and wake rows also at the three crossings of signoff/mulvref_tight.toml.
 
 Curves
 ------
@@ -220,8 +231,9 @@ pre-regulator and the core extracted.
 .. figure:: psrr.png
 
    vref over the vdd pin at tt and ss_hot_low_res, transistors (solid) and
-   model (dashed). The peak near 2 MHz lies above the pre-regulator's
-   crossover, where the supply reaches vreg through M2 unregulated.
+   model (dashed). The peak near 2 MHz lies where the pre-regulator's loop
+   gain has fallen to a few, and the supply reaches vreg through M2's
+   capacitance.
 
 .. figure:: noise.png
 
@@ -259,9 +271,9 @@ pd input
    the macro, so a slow edge releases it near its midpoint. With pd high,
    vreg, vref and the bias nodes are held at vss (benches/pdlevels.csv gives
    every node). After pd falls, vref is within 1 % of its final value in
-   17.3 us at worst (sf, -40 C, 3.0 V, high res, 10 ns edge), 18.7 us over
-   30 mismatch samples there, and 18.7 us with a 10 us edge counted from its
-   midpoint, and never rises above its final value by more than 0.67 %
+   17.4 us at worst (sf, -40 C, 3.0 V, high res, 10 ns edge), 18.7 us over
+   30 mismatch samples there, and 18.5 us with a 10 us edge counted from its
+   midpoint, and never rises above its final value by more than 0.61 %
    (fs, -40 C, 3.6 V, high res, 30 samples).
 
 Load on vref
@@ -273,9 +285,10 @@ Load on vref
 
 Supply
    The rows were run with vdd fed through 10 ohm and 1 nH. Rejection is best
-   below 10 kHz. Above the pre-regulator's crossover (2 to 8 MHz) it falls to
-   about -45 dB near 2 MHz at ss and 125 C, so ripple there should be
-   filtered at the supply pin. The headroom vdd - vreg is 0.19 V at ss,
+   below 10 kHz. Near and above the pre-regulator's crossover (4.7 to
+   10.5 MHz over the corners and crossings) it falls to -50.6 dB at worst
+   near 2 MHz at ss and 125 C (-48.1 dB in the worst of 30 mismatch
+   samples), so ripple there should be filtered at the supply pin. The headroom vdd - vreg is 0.19 V at ss,
    125 C and 3.0 V, which is the corner that sets every PSRR figure.
 
 Around the macro
@@ -293,7 +306,11 @@ every project row is met at the five corners and the crossings. Not yet done:
 
 - The bias, the start-up and the power-down switches are schematic netlists,
   so the macro has no full layout and no total area.
-- Mismatch is run at the five corners and not at the crossings.
+- Mismatch is run at the five corners and at the three crossings of
+  signoff/mulvref_tight.toml, not at the other crossings.
+- A supply dip from 3.6 V to 1.5 V for 5 us takes vref 1.11 % over its final
+  value at sf, -40 C and high res (a scratch deck on the schematic). The dip
+  lies below the supply range, and no row judges it yet (signoff/pending).
 - The noise model reads low above about 200 kHz, by about 8 dB at 1 MHz.
 - The phase margin is from the transistors only. The model's loop gain is
   not accurate enough near its crossover to give it.

@@ -167,9 +167,9 @@ Revision of the start-up and the pre-regulator
 A review of the second arrangement as built found that the start-up carried
 vref far past its final value when cold at 3.6 V, and that mismatch took the
 phase margin, the rejection peak near 2 MHz and both headroom rows to their
-limits (DR16 to DR19 in doc/design_review.rst). We changed the start-up, the
-pre-regulator and the power-down switches, and left the bias and the core as
-they were.
+limits (DR16 to DR19 in doc/design_review.rst). The revision changes the
+start-up, the pre-regulator and the power-down switches, and leaves the bias
+and the core as they were.
 
 Start-up
 ~~~~~~~~
@@ -207,7 +207,11 @@ Pre-regulator and power-down
 
 - M1 is two units and M3 six vbn units, and a 12 by 12 um MIM capacitor
   (about 0.3 pF) sits on vbn. The vbn pole moves away from the crossover,
-  which lies near 2.2 MHz at ss, 125 C, 3.0 V and high res.
+  which lies near 4.9 MHz at ss, 125 C, 3.0 V and high res, where the
+  margin under mismatch was least before.
+- Cc is 5.5 by 5.5 um, which holds the extracted loop at 65 deg or more at
+  ff and -40 C and keeps the worst rejection up to 10 MHz under -50 dB (see
+  Design failures).
 - M5 is W 6 um at L 1 um, and M5r two W 7 um halves at L 0.5 um drawn on
   either side of it. The density ratio of 9 (14 with M5 at W 4 um) keeps
   vreg - top from growing with temperature, and the larger pair halves its
@@ -221,7 +225,9 @@ Figures
 ~~~~~~~
 
 From ``signoff run`` on signoff/mulvref.toml (five corners) and
-signoff/mulvref_tight.toml (three crossings), on the schematic:
+signoff/mulvref_tight.toml (three crossings), with the pre-regulator and the
+core extracted and the other blocks schematic, and from the crossings run
+(see Crossings):
 
 .. list-table::
    :header-rows: 1
@@ -230,22 +236,26 @@ signoff/mulvref_tight.toml (three crossings), on the schematic:
      - Worst
      - Where
    * - vref's peak over its final value, ramps and pd edges
-     - 0.022 %
-     - ss_cold at -40 C and 3.6 V, 1 ms ramp
+     - 0.036 %
+     - fs, -40 C, 3.6 V, high res, 1 ms ramp
    * - the same, 30 samples
-     - 0.67 %
+     - 0.61 %
      - fs, -40 C, 3.6 V, high res, pd release
    * - wake, 10 ns and 10 us pd edges
-     - 17.3 us nominal, 18.7 us over 30 samples
+     - 17.4 and 18.5 us nominal, 18.7 us over 30 samples
      - sf, -40 C, 3.0 V, high res
    * - start-up time after a 10 us ramp
-     - 14.9 us
+     - 14.7 us
      - sf, -40 C, 3.0 V, high res
    * - phase margin
-     - 69.4 deg at the corners, 80.6 deg over 30 samples at ss, 125 C, high res
-     - ff_hot
+     - 74.6 deg at the corners, 69.9 deg with the crossings
+     - ff_hot; ff, -40 C, 3.0 V, low res
+   * - phase margin, 30 samples
+     - 87.7 deg; 68.5 deg
+     - ss, 125 C, high res (tight run); ff, -40 C, 3.0 V, low res (a
+       scratch configuration through ``signoff sim``)
    * - worst rejection, 1 kHz to 10 MHz
-     - -51.4 dB, -48.9 dB over 30 samples
+     - -50.6 dB, -48.1 dB over 30 samples
      - ss_hot_low_res
    * - vdd - vreg and vreg - top over 30 samples
      - 0.159 V and 0.156 V
@@ -272,24 +282,30 @@ Crossings
 ---------
 
 ``make crossings`` runs ``signoff run benches/crossings.toml --only spec``,
-which holds every row of signoff/mulvref.toml at the five corners and 27
+which holds every row of signoff/mulvref.toml at the five corners and 28
 crossings (ss at -40 C and 3.6 V, ff at 125 C and 3.0 V, sf and fs at both
 temperature ends and both supplies, and res and cap low and high against tt,
-ss, ff, sf and fs at both temperature ends and 3.0 V), and tabulates its
+ss, ff, sf and fs at both temperature ends and 3.0 V, and fs at -40 C,
+3.6 V and high res), and tabulates its
 figures (benches/crossings.py). The mismatch rows stay at the five corners.
 The table below is its output for the circuit as committed, with the
 pre-regulator and the core extracted from their layouts and the other blocks
 schematic. Every row is met at every crossing, the model's among them, and so
-is the stretch row ``psrr_dc`` (-83.1 dB at worst, at ss_hot_low_res).
+is the stretch row ``psrr_dc`` (-85.9 dB at worst, at ss_hot_low_res). Where a
+row has conditions (supply ramps, pd edges, -40 C and 3.6 V), the overshoot
+columns give the largest over them and the other columns the plain run.
 
 .. csv-table::
    :file: ../benches/crossings.csv
    :header-rows: 1
 
 vref stays within 1.112 to 1.297 V at every corner and crossing, PSRR at
-1 kHz is -83.1 dB or better, the phase margin is 61.9 deg or more (ss, 125 C,
-high res), the slowest wake is 15.5 us and the slowest start-up 12.9 us after
-the end of the ramp (both at sf, -40 C, 3.0 V and high res).
+1 kHz is -85.9 dB or better, the worst rejection up to 10 MHz is -50.6 dB
+(ss_hot_low_res), the phase margin is 69.9 deg or more (ff, -40 C, 3.0 V,
+low res), vref's peak over its final value is 0.036 % at most (fs, -40 C,
+3.6 V, high res, 1 ms ramp), the slowest wake is 17.4 us and the slowest
+start-up 14.7 us after the end of the ramp (both at sf, -40 C, 3.0 V and
+high res).
 
 Model
 -----
@@ -329,7 +345,8 @@ Supply rejection is the sum of two paths:
      - vreg held, vdd driven, the vbn pin held, less y_ds2
      - 1, 2
    * - y_b
-     - vdd into vbn through the off start-up followers, on to M3, M6 and M5s
+     - vdd into vbn through the gates of the start-up's sense devices M35 and
+       M35b, on to M3, M6 and M5s
      - vreg held, vdd driven, less the copy with the vbn pin held
      - 3, 3
    * - T
@@ -347,27 +364,28 @@ Supply rejection is the sum of two paths:
    * - H_d
      - vdd to vref with vreg held AC-quiet
      - vreg held, vdd driven
-     - 2, 2
+     - 4, 4
 
 Each term is a rational function fitted to its copy's response from 1 Hz to
 10 MHz (Sanathanan-Koerner iteration, weighted so that the error is even in
 dB), and its value at DC is the circuit parameter. The bench prints the
 worst error of every fit over the band (``fit_*_db``). For the terms of the
-PSRR it is 2.2 dB at most over the corners and crossings (H_d at sf, -40 C,
-3.6 V) and 0.8 dB at tt. The loosest fit is the vbn transfer of the noise
-model, 5.6 dB at ff, -40 C and high res, a term that carries about 4 % of the
-noise power at tt. Superposition makes the sum exact for the measured
-transfers, so the agreement tests the split and the fitted forms, not one
-run against itself. vreg to vref comes only from the copy that drives vreg,
-never from a ratio of two nodes in the supply run.
+PSRR it is 2.4 dB at most over the corners and crossings (H_rv at sf, -40 C,
+3.6 V; y_b 2.0 dB at sf, 125 C, 3.6 V) and 1.7 dB at tt (y_b). The loosest
+fit of the noise model is its vbn transfer, 0.75 dB at ss_cold.
+Superposition makes the sum exact for the measured transfers, so the
+agreement tests the split and the fitted forms, not one run against itself.
+vreg to vref comes only from the copy that drives vreg, never from a ratio of
+two nodes in the supply run.
 
-At tt the model gives g_ds2 = 0.66 uS, N g_ds3 = 19 nS (3 % of g_ds2), T_0 =
-68.4 dB with unity gain at 5.8 MHz, H_rv = -25.6 dB and H_d = -124 dB at
-1 kHz. H_d is a capacitance of about 0.1 fF into vref's 0.9 Mohm, and it is
-the larger path from about 11 kHz up, where the regulated path rises as the
-loop gain falls. At ss_hot_low_res M2 runs with 0.19 V across it, g_ds2 rises to
-2.7 uS and T_0 falls to 56.6 dB, which is why that corner sets every PSRR
-row.
+At tt the model gives g_ds2 = 0.67 uS, N g_ds3 = 18 nS (3 % of g_ds2), T_0 =
+69.8 dB with unity gain at 7.8 MHz, H_rv = -27.3 dB and H_d = -115.9 dB at
+1 kHz. H_d is the start-up's M34 coupling vdd into vref through its gate
+capacitances, partly cancelled below 10 kHz by the bias path, and it is the
+larger path above about 10 kHz, where the regulated path rises as the loop
+gain falls. At ss_hot_low_res M2 runs with 0.19 V across it, g_ds2 rises to
+2.7 uS and T_0 falls to 58.5 dB, which is why that corner sets every PSRR
+row up to 1 MHz.
 
 Noise is each block's own .noise at the node where it leaves the block,
 referred to vref by the model's transfers and added as uncorrelated powers:
@@ -394,23 +412,24 @@ the curvature the model gives 93 ppm/C against 92 ppm/C on the transistors.
 The rows ``model_psrr`` (1 kHz), ``model_psrr_10k``, ``model_psrr_100k`` and
 ``model_noise`` (1 kHz) hold the errors within 3 dB at the five corners,
 ``model_drift`` holds the drift within 10 ppm/C of the transistors' from the
-same sweep (3.3 ppm/C at worst, at ff and 125 C), and ``model_op`` and
+same sweep (3.4 ppm/C at worst, at ff and 125 C), and ``model_op`` and
 ``model_op_current`` hold the operating point.
 ``make model-sweep`` (model/sweep.py) runs every row at the five corners and
-the 27 crossings and collects the model bench's figures and curves into
+the 28 crossings and collects the model bench's figures and curves into
 build/model_sweep/. Its table for the circuit as committed:
 
 .. csv-table::
    :file: ../model/sweep.csv
    :header-rows: 1
 
-The largest PSRR errors are 0.32 dB at 1 kHz (ss_cold), 0.51 dB at 10 kHz
-(ss_cold) and 0.83 dB at 100 kHz (tt, 125 C, low res), and the largest noise
-error at 1 kHz is 0.53 dB (fs, -40 C, high res). The model's PSRR at DC is
--83.1 dB at worst, on the transistors -83.1 dB. The phase margin is not taken
-from the model, because the fitted loop gain is least accurate near its
-crossover at the edge of the fitted band. With the planted Cc fault (see
-Other checks) the model's crossover falls from 8.9 to about 1.0 MHz at tt.
+The largest PSRR errors are 0.38 dB at 1 kHz and 0.25 dB at 10 kHz (both at
+sf, -40 C, 3.0 V) and 0.27 dB at 100 kHz (ss_hot_low_res), and the largest
+noise error at 1 kHz is 0.69 dB (fs, -40 C, 3.6 V, high res). The model's
+PSRR at DC is -85.9 dB at worst, on the transistors -85.9 dB. The phase
+margin is not taken from the model, because the fitted loop gain is least
+accurate near its crossover at the edge of the fitted band. With the planted
+Cc fault (see
+Other checks) the model's crossover falls from 7.8 to about 1.0 MHz at tt.
 
 Design failures
 ---------------
@@ -435,7 +454,7 @@ Weighted sums that cancel the thresholds
    one NMOS diode (M13) and one PMOS diode (M12) in series, each near its
    zero-TC density, and halves the sum with two equal PMOS diodes in their
    own wells (M15 over M14). The zero drift of that sum lies near 1.25 V, and
-   we set M12 slightly wide to bring vref to 1.233 V at 31 ppm/C (tt).
+   M12 was set slightly wide to bring vref to 1.233 V at 31 ppm/C (tt).
 
 M11 in triode
    With M5 at W 1 um and L 8 um, vreg was only 0.1 V above top at tt, M11 ran
@@ -638,6 +657,51 @@ Release at the foot of a slow pd edge
    inverters, whose output drives every clamp, and the wake is counted from
    the midpoint of the edge (18.7 us with a 10 us edge).
 
+Phase margin of the extracted loop at ff and -40 C
+   After the revision, the crossings run gave ``pm_design`` 64.9 deg at ff,
+   -40 C, 3.0 V and low res against its 65 deg, with the pre-regulator
+   extracted (71.7 deg on its schematic). Cause: the crossover there lies
+   at 11.9 MHz, where the wiring on nb and ng adds phase lag. Cc was
+   stepped over the 33 corners and crossings (``signoff sim`` of loop and
+   psrr on benches/crossings.toml, extracted):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cc
+        - least PM
+        - worst rejection to 10 MHz (ss_hot_low_res)
+        - the same, 30 samples
+      * - 5 by 5 um
+        - 64.9 deg
+        - -51.4 dB
+        - -48.9 dB
+      * - 5.5 by 5.5 um
+        - 69.9 deg
+        - -50.6 dB
+        - -48.1 dB
+      * - 6 by 6 um
+        - 74.8 deg
+        - -49.9 dB
+        - -47.4 dB
+
+   Fix: Cc at 5.5 by 5.5 um. The margin traded is on ``psrr_worst``, whose
+   nominal figure at ss_hot_low_res moves from 1.4 to 0.6 dB inside its
+   row, since a lower crossover leaves less loop gain near 2 MHz.
+
+Model copies away from the macro's operating point
+   The model bench stopped at four cold crossings with a copy 8 to 30 mV
+   from the macro's vref, and once it ran there it read
+   ``model_psrr_100k`` 3.4 dB off at tt, 125 C and high res. Causes: the
+   block deck, fourteen copies in one matrix, ran out of ngspice's default
+   100 Newton steps under the HSPICE compatibility mode that signoff sets,
+   and its transient fall-back left every copy off; and the macro's vreg,
+   solved at the default reltol of 1e-3, moved by up to 2 mV between runs,
+   which the held copies turned into a 0.2 V error at nb. Fix: the block
+   deck allows 1000 Newton steps, and the macro's operating point is solved
+   at reltol 1e-6, as in the loop bench. Every PSRR error is then under
+   0.1 dB at the corners named above.
+
 Other checks
 ------------
 
@@ -647,9 +711,9 @@ of vref times its Pelgrom sigma (8.2 mV um for the NMOS, 12 mV um for the
 PMOS). The largest terms are M10 (3.9 mV), M12 (3.6 mV), M14 and M15
 (1.8 and 1.4 mV), M9 (1.3 mV) and the three M11 units (1.0 mV each), for a
 root sum of squares of 6.5 mV, the same after M1 and M2 were widened. The
-Monte Carlo row ``vref_sigma``, with the two blocks extracted, gives 5.9 to
-6.5 mV over the five corners (30 samples each, worst at ss_hot_low_res), and
-every sample lies within 1.101 to 1.310 V (``mismatch_level``). The PMOS
+Monte Carlo row ``vref_sigma``, with the two blocks extracted, gives 5.4 to
+6.3 mV over the five corners (30 samples each, worst at ss_hot_low_res), and
+every sample lies within 1.099 to 1.310 V (``mismatch_level``). The PMOS
 diode M10 of the bias mirror is the term to enlarge first.
 
 Planted faults (``signoff run``, faults check): the start-up's kick out of
@@ -657,7 +721,7 @@ ng with its gate on vss fails ``startup``, Cc drawn at 14 by 14 um (about
 0.4 pF) in the schematic and the layout fails ``pm`` at every corner, and
 M15 drawn at the same-well spacing from M14 fails LVS of the core. With the
 Cc fault the model bench at tt gives a crossover of 1.04 MHz against 1.06 MHz
-on the transistors (8.9 MHz without the fault) and still meets the
+on the transistors (7.7 MHz without the fault) and still meets the
 transistors within 0.1 dB. M3 drawn at L 2 um, which moves the N gds3 term
 most, was tried first, but its gates no longer line up with the other vbn
 sinks and the layout script cannot route it without a redesign of that
@@ -667,7 +731,7 @@ Start-up time (``start_time``, powerup): first written from the start of the
 10 us supply ramp, the row read 22.9 us at sf, -40 C, 3.0 V and high res
 against its 20 us, 12.9 us of it after the ramp had ended. It is now taken
 from the end of the ramp, as the wake time is taken from the pd release,
-and is 12.9 us at worst over the crossings.
+and is 14.7 us at worst over the crossings with the revised start-up.
 
 Supply step (``step``, five corners): vdd steps by 100 mV in 10 ns away from
 the nearer end of its range and back. vref moves by at most 0.20 mV and is
@@ -707,7 +771,7 @@ Still open
   signoff/mulvref_tight.toml, not at the other crossings.
 - The noise model reads low above about 200 kHz (see Model).
 - A supply dip from 3.6 V to 1.5 V for 5 us with 100 ns edges takes vref
-  1.02 % over its final value at sf, -40 C and high res (R15 in
+  1.11 % over its final value at sf, -40 C and high res (R15 in
   doc/design_review.rst, a scratch deck, schematic). No row judges supply
   dips yet, and the item stands in signoff/pending.
 - The second arrangement's own changes to the plan (the lengths of M5 and

@@ -11,7 +11,7 @@ The plan was reviewed before any circuit was simulated, by readers who had no
 part in it. They worked concrete cases through it by hand, in ordinary
 operation, at limits and mode changes, and against the budgets. Each finding
 was checked against the kit's model cards or the signoff manual, and the plan
-was fixed. We keep each finding here with the run that now covers it.
+was fixed. Each finding is kept here with the run that now covers it.
 
 Runs named below are those of ``signoff run signoff/mulvref.toml`` in CI at
 five corners:
@@ -403,10 +403,11 @@ Review of the second arrangement as built
 
 The second arrangement met every row at the five corners and 27 crossings. A
 later reading of it, with simulation, found four faults where no row looked.
-We mended them before drawing the rest of the macro. The start-up of R5 above
+They were mended before the rest of the macro is drawn. The start-up of R5 above
 is replaced by the one reviewed in the next section. Figures are from
 ``signoff run`` on signoff/mulvref.toml and signoff/mulvref_tight.toml for the
-commit that holds this table, on the schematic.
+commit that holds this table, with the pre-regulator and the core extracted
+and the other blocks schematic.
 
 .. list-table::
    :header-rows: 1
@@ -431,8 +432,8 @@ commit that holds this table, on the schematic.
        lets go once vbn is up (doc/design_notes.rst).
      - ``overshoot_ramp`` and ``overshoot_wake`` at the five corners and at
        -40 C and 3.6 V, with 1 us and 1 ms ramps and 10 ns and 10 us pd
-       edges: 0.022 % at worst. In mulvref_tight at fs, -40 C, 3.6 V, high
-       res: 0.033 % nominal, 0.59 % (ramp) and 0.67 % (pd) at worst over 30
+       edges: 0.023 % at worst. In mulvref_tight at fs, -40 C, 3.6 V, high
+       res: 0.036 % nominal, 0.54 % (ramp) and 0.61 % (pd) at worst over 30
        samples. Met.
    * - DR17
      - At ss, 125 C, 3.0 V and high res the nominal phase margin was
@@ -441,10 +442,13 @@ commit that holds this table, on the schematic.
      - Major
      - M1 in two units, so ng follows vdd further up, M3 in six vbn units,
        and a 0.3 pF MIM capacitor on vbn, which moves the vbn pole away from
-       the crossover (now near 2.2 MHz there).
-     - ``pm_design`` and ``pm_samples`` in mulvref_tight: 81.9 deg nominal
-       and 80.6 deg at worst over 30 samples. ``pm_design`` at the five
-       corners: 69.4 deg at worst (ff_hot). Met.
+       the crossover (now near 4.9 MHz there). Cc at 5.5 by 5.5 um, so the
+       extracted loop keeps 65 deg at ff, -40 C, 3.0 V and low res.
+     - ``pm_design`` and ``pm_samples`` in mulvref_tight: 89.2 deg nominal
+       and 87.7 deg at worst over 30 samples. ``pm_design`` at the five
+       corners: 74.6 deg at worst (ff_hot); over the crossings 69.9 deg
+       (ff, -40 C, 3.0 V, low res), and 68.5 deg over 30 samples there
+       (scratch configuration through ``signoff sim``, not in CI). Met.
    * - DR18
      - At ss_hot_low_res PSRR was -55.6 dB at 1 MHz but -45.3 dB at
        1.78 MHz, and -41.6 dB in the worst of 30 samples. Above the
@@ -452,9 +456,9 @@ commit that holds this table, on the schematic.
      - Major
      - The changes of DR17 and DR19. The larger M5 raises the loop gain near
        the crossover, and vdd - vreg grows where it was least.
-     - ``psrr_worst`` (1 kHz to 10 MHz, at most -50 dB): -51.4 dB at worst
-       (ss_hot_low_res). ``psrr_worst_samples`` (at most -45 dB): -48.9 dB
-       at worst. Met, with 1.4 dB to spare at the corner.
+     - ``psrr_worst`` (1 kHz to 10 MHz, at most -50 dB): -50.6 dB at worst
+       (ss_hot_low_res). ``psrr_worst_samples`` (at most -45 dB): -48.1 dB
+       at worst. Met, with 0.6 dB to spare at the corner.
    * - DR19
      - Over 30 samples at ss_cold, 12 fell under the 0.15 V of vreg - top
        (least 0.117 V), and at ss_hot_low_res vdd - vreg fell to 0.137 V.
@@ -511,7 +515,7 @@ follower M40, the vset follower M41 and the copies on nb and vset M38 and M42.
      - Major
      - M34 as wide as M32, so vref is lifted only to about sk.
      - ``overshoot_ramp_samples`` and ``overshoot_wake_samples`` in
-       mulvref_tight: 0.59 and 0.67 % at worst. Met.
+       mulvref_tight: 0.54 and 0.61 % at worst. Met.
    * - R15
      - A supply dip from 3.6 to 1.5 V for 5 us with 100 ns edges at sf,
        -40 C and high res gave +1.16 % on the plan's pre-regulator. In the
@@ -519,9 +523,11 @@ follower M40, the vset follower M41 and the copies on nb and vset M38 and M42.
        When vdd returns, vreg rises before M4 catches it and vbp lags, so
        M11 lifts top.
      - Major
-     - Not mended. On the committed circuit the case gives +1.02 %, and at
-       most 0.81 % over 12 corners at -40 C and 3.6 V with dips to 1.25 to
-       2.0 V (scratch deck through ``signoff sim``). A 75 fF capacitor from
+     - Not mended. On the committed circuit the case gives +1.11 % (+1.02 %
+       with Cc at 5 um), and at most 0.80 % at the other corners of a sweep
+       of 12 (ten at -40 C and 3.6 V, ff at 125 C and 3.6 V, ss at -40 C and
+       3.0 V) with dips to 1.25 to 2.0 V for 5 us and 100 ns edges (scratch
+       deck through ``signoff sim``, schematic). A 75 fF capacitor from
        vreg to vss took it to 0.87 % but cost 4 deg of phase margin at ss,
        125 C and high res, and 0.2 dB of ``psrr_worst``. The dip lies
        below the supply range.
@@ -531,7 +537,7 @@ follower M40, the vset follower M41 and the copies on nb and vset M38 and M42.
        -50 dB with M5 at W 4 um.
      - Major
      - M5 at W 6 um (DR19).
-     - ``psrr_worst``: -51.4 dB. Met.
+     - ``psrr_worst``: -50.6 dB with Cc at 5.5 um (-51.4 dB at 5 um). Met.
 
 The reader also ran, and found sound: the nominal overshoot at 135 crossings
 (at most 0.12 %), the kick level below the final vref everywhere, no stuck or

@@ -31,7 +31,7 @@ The pre-regulator and the core are drawn by gdstk scripts in layout/ and every r
 
 | Block | File | Ports | Contents |
 |---|---|---|---|
-| mulvref_prereg | cells/mulvref_prereg.sp, layout/mulvref_prereg.py | vdd vss vbn top vset ng nb vfb vreg | M1 and M2 mirror from vdd (2:8), M3 from vbn, follower M5 (source vfb), sink M6, shunt M4, set-point diode M5r from top in two halves around M5 with its sink M5s, Miller capacitor Cc of about 60 fF, 0.3 pF on vbn |
+| mulvref_prereg | cells/mulvref_prereg.sp, layout/mulvref_prereg.py | vdd vss vbn top vset ng nb vfb vreg | M1 and M2 mirror from vdd (2:8), M3 from vbn, follower M5 (source vfb), sink M6, shunt M4, set-point diode M5r from top in two halves around M5 with its sink M5s, Miller capacitor Cc of about 70 fF, 0.3 pF on vbn |
 | mulvref_ibias | cells/mulvref_ibias.sp | vreg vss vbw vbn vbp | beta multiplier with its 1:8 pair (gate vbw) in weak inversion, R1 of 150 kohm, PMOS mirror from vreg, vbn diode M16 for the long mirrors |
 | mulvref_core | cells/mulvref_core.sp, layout/mulvref_core.py | vreg vss vbp vref pd top | M11 from vbp, NMOS diode M13 and short PMOS diode M12 in series, halving divider M15 over M14, clamps on top and mid (pd pin wired to pdi) |
 | mulvref_startup | cells/mulvref_startup.sp | vdd vss ng nb vbw vbn vset vreg vref pd | kick current of 0.2 to 0.7 uA, followers that lift vbw, vset and vref no further than the kick level, copies of the kick current out of ng, nb and vset, sense on vbn (pd pin wired to pdi) |
@@ -40,7 +40,7 @@ The pre-regulator and the core are drawn by gdstk scripts in layout/ and every r
 
 ## Results
 
-The table gives the worst figure of `signoff run signoff/mulvref.toml` over its five corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high res and cap), ff_hot (ff, 3.6 V, 125 C, low res and cap), ss_hot_low_res (ss, 3.0 V, 125 C, low res and cap) and ff_hot_high_res (ff, 3.0 V, 125 C, high res and cap). The pre-regulator and the core are extracted from their layouts (capacitance only), the other blocks are schematic, so signoff labels the rows as met on the schematic. The mismatch rows take 30 fixed-seed samples at each corner. The tightest project rows are vreg - top over the mismatch samples at ss_cold, 0.156 V against 0.15 V, the worst rejection from 1 kHz to 10 MHz at ss_hot_low_res, -51.4 dB against -50 dB, and the mismatch sample window, whose highest sample is 1.310 V at ss_hot_low_res against 1.32 V.
+The table gives the worst figure of `signoff run signoff/mulvref.toml` over its five corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high res and cap), ff_hot (ff, 3.6 V, 125 C, low res and cap), ss_hot_low_res (ss, 3.0 V, 125 C, low res and cap) and ff_hot_high_res (ff, 3.0 V, 125 C, high res and cap). The pre-regulator and the core are extracted from their layouts (capacitance only), the other blocks are schematic, so signoff labels the rows as met on the schematic. The mismatch rows take 30 fixed-seed samples at each corner. The tightest project rows are vreg - top over the mismatch samples at ss_cold, 0.156 V against 0.15 V, the worst rejection from 1 kHz to 10 MHz at ss_hot_low_res, -50.6 dB against -50 dB, and the mismatch sample window, whose highest sample is 1.310 V at ss_hot_low_res against 1.32 V.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
@@ -51,15 +51,15 @@ The table gives the worst figure of `signoff run signoff/mulvref.toml` over its 
 | Power-down current | at most 200 nA | 2.8 nA | ff_hot | powerdown |
 | Wake-up to within 1 % | at most 20 us | 15.4 us | ss_cold | powerdown |
 | Output sigma under mismatch | at most 12 mV | 6.3 mV | ss_hot_low_res | mismatch |
-| Pre-regulator phase margin | at least 55 deg | 69.4 deg | ff_hot | loop |
+| Pre-regulator phase margin | at least 55 deg | 74.6 deg | ff_hot | loop |
 | vref at tt | 1.14 to 1.26 V | 1.208 V | tt | powerup |
 | vref at every corner | 1.08 to 1.32 V | 1.112 to 1.297 V | ff_hot_high_res, ss_hot_low_res | powerup |
 | vref 20 us after a 1 us and a 1 ms ramp | 1.08 to 1.32 V | 1.112 to 1.297 V | ff_hot_high_res, ss_hot_low_res | powerup |
-| Model against transistors, PSRR at 1 kHz | at most 3 dB | 0.05 dB | ff_hot | model |
+| Model against transistors, PSRR at 1 kHz | at most 3 dB | 0.006 dB | tt | model |
 | vref's peak over its final value, ramps and pd release (project row) | at most 1 % | 0.02 % | ss_cold at -40 C and 3.6 V | powerup, powerdown |
-| Worst PSRR from 1 kHz to 10 MHz (project row) | at most -50 dB | -51.4 dB | ss_hot_low_res | psrr |
+| Worst PSRR from 1 kHz to 10 MHz (project row) | at most -50 dB | -50.6 dB | ss_hot_low_res | psrr |
 
-The project's own rows hold the operating point of the small-signal, drift and model benches, the vref of every mismatch sample, the loop's gain margin and the drift of a copy with every loop opened, the headroom on either side of vreg, the released start-up, vref's peak over its final value after supply ramps and pd releases, the start-up time, the brown-out recovery, the settled vref after power-down, the core's inner nodes and the clamped ports in power-down, the positive loop through the bias, PSRR at 100 kHz and 1 MHz and the worst PSRR up to 10 MHz (with 30 samples at ss_hot_low_res), the headroom rows and PSRR at DC over 30 samples, a 100 mV supply step, and the model's agreement at 10 and 100 kHz, on noise at 1 kHz and on drift. They are listed with the rows above in signoff/mulvref.toml, and all of them are met at the five corners. The drawn blocks have configurations of their own (signoff/mulvref_prereg.toml and signoff/mulvref_core.toml), with zero DRC errors, an LVS match and one rejection row each, and both end in SIGNOFF PASS. The pre-regulator is 55.5 by 46.6 um and the core 84.9 by 19.2 um. signoff/mulvref_tight.toml holds the rows that bind at three crossings: the overshoot at fs, -40 C, 3.6 V and high res (also over 30 samples, 0.67 % at worst), the phase margin at ss, 125 C, 3.0 V and high res (81.9 deg, 80.6 deg over 30 samples), and the wake and start-up time at sf, -40 C, 3.0 V and high res (17.3 and 14.9 us, 18.7 us over 30 samples).
+The project's own rows hold the operating point of the small-signal, drift and model benches, the vref of every mismatch sample, the loop's gain margin and the drift of a copy with every loop opened, the headroom on either side of vreg, the released start-up, vref's peak over its final value after supply ramps and pd releases, the start-up time, the brown-out recovery, the settled vref after power-down, the core's inner nodes and the clamped ports in power-down, the positive loop through the bias, PSRR at 100 kHz and 1 MHz and the worst PSRR up to 10 MHz (with 30 samples at ss_hot_low_res), the headroom rows and PSRR at DC over 30 samples, a 100 mV supply step, and the model's agreement at 10 and 100 kHz, on noise at 1 kHz and on drift. They are listed with the rows above in signoff/mulvref.toml, and all of them are met at the five corners. The drawn blocks have configurations of their own (signoff/mulvref_prereg.toml and signoff/mulvref_core.toml), with zero DRC errors, an LVS match and one rejection row each, and both end in SIGNOFF PASS. The pre-regulator is 55.5 by 46.6 um and the core 84.9 by 19.2 um. signoff/mulvref_tight.toml holds the rows that bind at three crossings: the overshoot at fs, -40 C, 3.6 V and high res (0.036 % nominal, 0.61 % at worst over 30 samples), the phase margin at ss, 125 C, 3.0 V and high res, where mismatch took it lowest before the revision (89.2 deg, 87.7 deg over 30 samples), and the wake and start-up time at sf, -40 C, 3.0 V and high res (17.4 us after a 10 ns pd edge and 18.5 us after a 10 us one, 18.7 us over 30 samples, and 14.7 us). The least phase margin of the crossings is now 69.9 deg at ff, -40 C, 3.0 V and low res (`make crossings`), and 68.5 deg over 30 samples there from a scratch run that CI does not repeat.
 
 The crossings of the ranges (`make crossings`, 28 cases beyond the five corners, with the drawn blocks extracted) are tabulated in benches/crossings.csv, which doc/design_notes.rst includes.
 
@@ -69,7 +69,7 @@ The full table, with least and greatest figures, is written to build/signoff/mul
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this kind of machine, which judges what the project builds against the limits of the specification. Only SIGNOFF PASS is signed off. `signoff run` ends in SIGNOFF PASS on all four configurations in signoff/. signoff/pending holds one project item, the overshoot after a short supply dip below the supply range (R15 in doc/design_review.rst), which no row judges yet. The planted faults are the start-up's kick out of ng with its gate on vss (fails `startup`), Cc drawn at 14 by 14 um in the schematic and the layout (fails `pm`, and moves the model's loop crossover from 8.9 to about 1.0 MHz at tt) and the core's divider wells merged in the layout (fails LVS).
+The project needs `signoff`, the sign-off command installed on this kind of machine, which judges what the project builds against the limits of the specification. Only SIGNOFF PASS is signed off. `signoff run` ends in SIGNOFF PASS on all four configurations in signoff/. signoff/pending holds one project item, the overshoot after a short supply dip below the supply range (R15 in doc/design_review.rst), which no row judges yet. The planted faults are the start-up's kick out of ng with its gate on vss (fails `startup`), Cc drawn at 14 by 14 um in the schematic and the layout (fails `pm`, and moves the model's loop crossover from 7.8 to about 1.0 MHz at tt) and the core's divider wells merged in the layout (fails LVS).
 
 `signoff run signoff/mulvref.toml --release` was run once, on commit 8e9e0e8 before the revision of the start-up and the pre-regulator, and ended in SIGNOFF PASS: the lock, 38 spec items at the five corners and both planted faults of that configuration passed, with nothing pending. The two model rows on drift and supply current were added after it and have passed only in the ordinary runs. The release check was not run on the two block configurations, whose ordinary runs end in SIGNOFF PASS.
 
