@@ -71,7 +71,7 @@ The full table, with least and greatest figures, is written to build/signoff/mul
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, which judges what the project builds against the limits of the specification. Only SIGNOFF PASS is signed off. `signoff run` ends in SIGNOFF PASS on all four configurations in signoff/. signoff/pending holds one project item, the overshoot after a short supply dip below the supply range (R15 in doc/design_review.rst), which no row judges yet. The planted faults are the start-up's kick out of ng with its gate on vss (fails `startup`), Cc drawn at 14 by 14 um in the schematic and the layout (fails `pm`, and moves the model's loop crossover from 7.8 to about 1.0 MHz at tt) and the core's divider wells merged in the layout (fails LVS).
 
-`signoff run signoff/mulvref.toml --release` was run once, on commit 8e9e0e8 before the revision of the start-up and the pre-regulator, and ended in SIGNOFF PASS: the lock, 38 spec items at the five corners and both planted faults of that configuration passed, with nothing pending. The two model rows on drift and supply current were added after it and have passed only in the ordinary runs. The release check was not run on the two block configurations, whose ordinary runs end in SIGNOFF PASS.
+`signoff run --release` was run on commit e9eb317, whose circuits, benches and limits are the ones described here, on all four configurations in signoff/, and each ended in SIGNOFF PASS (mulvref: the lock, the spec rows and its two planted faults; mulvref_tight: the lock and its rows; each drawn block: the lock, DRC, LVS, extraction and its row, and for the core its planted fault), with signoff/pending holding only the project item above.
 
 ## Use
 
