@@ -7,7 +7,11 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 PROPERTIES = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 WIDTH = 900
 
-for name in ("mulvref_core", "mulvref_prereg"):
+BLOCKS = ("mulvref_prereg", "mulvref_ibias", "mulvref_core", "mulvref_startup", "mulvref_pdsw", "mulvref")
+
+for name in BLOCKS:
+    if not (ROOT / "build" / "gds" / f"{name}.gds").is_file():
+        continue
     view = pya.LayoutView()
     view.load_layout(str(ROOT / "build" / "gds" / f"{name}.gds"), True)
     view.load_layer_props(str(PROPERTIES))
