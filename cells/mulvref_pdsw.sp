@@ -17,8 +17,4 @@ xm46 vbn pdi vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 p
 xm47 vbp pdi vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ safe only because vreg goes to vss too
 xm48 vreg pdi vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ wider, it discharges Cc and the vreg loads
 xm49 vref pdi vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-
-* WIRE LOAD ESTIMATE
-cw_pdb pdb vss 5f
-cw_pdi pdi vss 10f
 .ends mulvref_pdsw
