@@ -24,8 +24,4 @@ xm35 sx vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $ f
 xm35b sk vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=3 ps=3 $ takes sk down as well, so no kick copy is left on
 xm36 sx pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ hold sx and sk low in power-down
 xm36b sk pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-
-* WIRE LOAD ESTIMATE
-cw_sx sx vss 5f
-cw_sk sk vss 5f
 .ends mulvref_startup
