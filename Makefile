@@ -25,6 +25,7 @@ unit:
 layout: tools
 	$(PYTHON) layout/mulvref_core.py
 	$(PYTHON) layout/mulvref_prereg.py
+	$(PYTHON) layout/mulvref_startup.py
 	$(PYTHON) layout/mulvref_pdsw.py
 
 signoff:
