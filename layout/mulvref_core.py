@@ -116,15 +116,34 @@ wire((m11[0].diffusion[0] + 0.2, bus.y), (m11[-1].diffusion[2] - 0.2, bus.y))
 wire((bus.x, bus.y), (bus.x, m11_tap.terminals["tap"].y))
 
 # PORTS
+# Each port leaves on a met2 stub that ends at the block's edge.
+(west_edge, south_edge), (east_edge, north_edge) = cell.bounding_box()
+inset = devices.WIRE / 2000
+
+# pd crosses the vss riser on met1 and drops to met2 under the top riser.
+pd_drop = metal(2.0, level + 0.9)
+wire((low.x, level), (low.x, pd_drop.y), pd_drop)
+wire(pd_drop, metal(pd_drop.x, 1.2, "met2"), layer="met2")
+riser = metal(m12.terminals["source"].x, TOP_TRACK, "met2")
+wire(riser, metal(riser.x, 13.5, "met2"), layer="met2")
+
 ports = {
-    "vreg": m11_tap.terminals["tap"],
-    "vss": ground.terminals["tap"],
-    "vbp": m11[1].terminals["gate"],
-    "vref": vref_tap.terminals["tap"],
-    "pd": metal((low.x + high.x) / 2, level),
-    "top": top_tap.terminals["tap"],
+    "vref": (metal(13.9, vref_tap.terminals["tap"].y), "north"),
+    "top": (metal(riser.x, 13.5, "met2"), "west"),
+    "pd": (metal(pd_drop.x, 1.2, "met2"), "west"),
+    "vss": (metal(4.0, ground.terminals["tap"].y), "west"),
+    "vreg": (m11_tap.terminals["tap"], "south"),
+    "vbp": (metal(83.0, m11[-1].terminals["gate"].y), "east"),
 }
-for name, point in ports.items():
-    devices.label(cell, name, point.x, point.y, point.layer)
+for name, (point, side) in ports.items():
+    end = {
+        "north": (point.x, north_edge - inset),
+        "south": (point.x, south_edge + inset),
+        "west": (west_edge + inset, point.y),
+        "east": (east_edge - inset, point.y),
+    }[side]
+    end = metal(round(end[0], 3), round(end[1], 3), "met2")
+    wire(point, end, layer="met2")
+    devices.label(cell, name, end.x, end.y, "met2")
 
 devices.save(block)

@@ -142,18 +142,38 @@ wire(shunt, (riser, shunt.y), (riser, bus), layer="met2")
 wire((riser, cc.terminals["bottom"].y), cc.terminals["bottom"], layer="met2")
 
 # PORTS
+# Each port leaves on a met2 stub that ends at the block's edge.
+(west_edge, south_edge), (east_edge, north_edge) = cell.bounding_box()
+inset = devices.WIRE / 2000
+
+# ng leaves the M3 drains beside their column, which nb holds further down.
+ng_exit = metal(drains[3].x + 1.0, drains[3].y, "met2")
+wire(metal(drains[3].x, drains[3].y, "met2"), ng_exit, layer="met2")
+# vfb passes under the foot of the nb riser.
+vfb_tap = m5_tap.terminals["tap"]
+vfb_exit = metal(vfb_tap.x, NB_TRACK - 0.9, "met2")
+wire(vfb_tap, vfb_exit, layer="met2")
+
 ports = {
-    "vdd": supply_tap.terminals["tap"],
-    "vss": taps[0].terminals["tap"],
-    "vbn": gates[0],
-    "top": m5ra_tap.terminals["tap"],
-    "vset": metal(JOG, SET_TRACK),
-    "ng": m1[0].terminals["gate"],
-    "nb": metal(JOG, NB_TRACK),
-    "vfb": m5_tap.terminals["tap"],
-    "vreg": metal(riser, (NB_TRACK + TOP_TRACK) / 2, "met2"),
+    "vdd": (metal(supply_tap.diffusion[0] + 0.3, supply_tap.terminals["tap"].y), "west"),
+    "vss": (metal(GROUND_COLUMN, taps[0].terminals["tap"].y, "met2"), "south"),
+    "vbn": (metal(gates[0].x, gates[0].y, "met2"), "south"),
+    "nb": (metal(drains[0].x, drains[0].y, "met2"), "south"),
+    "ng": (ng_exit, "south"),
+    "vfb": (vfb_exit, "east"),
+    "top": (metal(m5rb_tap.terminals["tap"].x + 0.2, m5rb_tap.terminals["tap"].y), "east"),
+    "vset": (metal(m5rb.terminals["gate"].x, SET_TRACK), "east"),
+    "vreg": (metal(m2[-1].terminals["drain"].x, bus, "met2"), "east"),
 }
-for name, point in ports.items():
-    devices.label(cell, name, point.x, point.y, point.layer)
+for name, (point, side) in ports.items():
+    end = {
+        "north": (point.x, north_edge - inset),
+        "south": (point.x, south_edge + inset),
+        "west": (west_edge + inset, point.y),
+        "east": (east_edge - inset, point.y),
+    }[side]
+    end = metal(round(end[0], 3), round(end[1], 3), "met2")
+    wire(point, end, layer="met2")
+    devices.label(cell, name, end.x, end.y, "met2")
 
 devices.save(block)
