@@ -21,10 +21,18 @@ xm8m vbp vbw nr vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=8 as=8 pd=33 ps=33
 xm8n vbp vbw nr vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=8 as=8 pd=33 ps=33
 xm8o vbp vbw nr vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=8 as=8 pd=33 ps=33
 xm8p vbp vbw nr vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=8 as=8 pd=33 ps=33
+xdm1 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17 $ dummy finger at each end of the three pair rows, off
+xdm2 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xdm3 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xdm4 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xdm5 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xdm6 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
 
 * R1
 xr1a nr nr1 vss sky130_fd_pr__res_high_po w=0.69 l=158 $ about 150 kohm in two legs, for Ib of 0.54 uA at tt
 xr1b nr1 vss vss sky130_fd_pr__res_high_po w=0.69 l=158
+xdr1 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=39.5 $ dummy segment on either side of the legs, both ends at vss
+xdr2 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=39.5
 
 * PMOS MIRROR FROM VREG
 xm9 vbw vbp vreg vreg sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=10 as=10 pd=41 ps=41 $ vbp unit at gm/ID near 14, so a copy saturates at about 0.14 V
@@ -35,9 +43,4 @@ xm9n vbn vbp vreg vreg sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=10 as=10 pd=41 p
 xm16a vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=3 $ two L 20 um units, the density of every vbn mirror
 xm16b vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=3
 
-* WIRE LOAD ESTIMATE
-cw_vbw vbw vss 30f
-cw_vbn vbn vss 20f
-cw_vbp vbp vss 30f
-cw_nr nr vss 10f
 .ends mulvref_ibias

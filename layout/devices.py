@@ -402,3 +402,77 @@ def save(block):
     block.library.write_gds(output)
     (left, bottom), (right, top) = block.cell.bounding_box()
     print(f"{block.name} {right - left:.2f} x {top - bottom:.2f} um, {(right - left) * (top - bottom):.0f} um2")
+
+
+# POLY RESISTOR
+# A res_high_po contact is one licon of 0.19 by 2.0 um (licon.1c), 0.08 um inside the poly's end.
+RES_CUT_WIDTH = 190
+RES_CUT_LENGTH = 2000
+RES_HEAD = RES_CUT_LENGTH + POLY_ENCLOSURE
+RES_SPACE = 480
+RES_IMPLANT = 110
+RES_NPC = 95
+RES_MARKER = 200
+RES_MARKER_WIDTH = 1270
+RES_WIDTHS = (350, 690, 1410, 2850, 5730)
+LAYERS["rpm"] = (86, 20)
+
+
+def res_high_po(cell, x, y, width, length, segments=1, vertical=True):
+    """Parallel res_high_po segments of width by length um, the first poly's lower left corner at (x, y) um.
+
+    The length runs between the inner edges of a segment's two contacts, where the poly.res marker ends.
+    Segments lie side by side across their length, unconnected, under one implant, one nitride cut and one
+    rpm marker. Terminals: low and high, lists of one met1 pad per segment, at the end nearer (x, y) and at
+    the far end.
+    """
+    width, length = nm(width), nm(length)
+    if width not in RES_WIDTHS:
+        raise ValueError(f"res_high_po comes in widths of {', '.join(str(um(w)) for w in RES_WIDTHS)} um")
+    if length < 500 or length % GRID:
+        raise ValueError(f"length {um(length)} um is under 0.5 um or off the grid")
+
+    def place(along, across, along_end, across_end):
+        """A box given along and across the segments, in layout coordinates."""
+        if vertical:
+            return (across, along, across_end, along_end)
+        return (along, across, along_end, across_end)
+
+    start, side = (nm(y), nm(x)) if vertical else (nm(x), nm(y))
+    end = start + length + 2 * RES_HEAD
+    pitch = width + RES_SPACE
+    cut = (width - RES_CUT_WIDTH) // 2
+    low, high = [], []
+    for segment in range(segments):
+        left = side + segment * pitch
+        box(cell, "poly", *place(start, left, end, left + width))
+        box(cell, "poly", *place(start + RES_HEAD, left, end - RES_HEAD, left + width), datatype=13)
+        for head, pads in ((start + POLY_ENCLOSURE, low), (end - RES_HEAD, high)):
+            licon = box(cell, "licon", *place(head, left + cut, head + RES_CUT_LENGTH, left + cut + RES_CUT_WIDTH))
+            box(cell, "li1", *grow(licon, LI_ENCLOSURE))
+            mcons = cuts(cell, "mcon", licon, CONTACT, MCON_SPACE)
+            if vertical:
+                pad = (mcons[0] - MET1_ENCLOSURE, mcons[1] - MET1_END, mcons[2] + MET1_ENCLOSURE, mcons[3] + MET1_END)
+            else:
+                pad = (mcons[0] - MET1_END, mcons[1] - MET1_ENCLOSURE, mcons[2] + MET1_END, mcons[3] + MET1_ENCLOSURE)
+            pads.append(terminal("met1", centre(box(cell, "met1", *pad))))
+
+    # IMPLANT, NITRIDE CUT AND MARKER
+    poly = place(start, side, end, side + segments * pitch - RES_SPACE)
+    box(cell, "psdm", *grow(poly, RES_IMPLANT))
+    box(cell, "npc", *grow(poly, RES_NPC))
+    short = max(0, RES_MARKER_WIDTH - (segments * pitch - RES_SPACE + 2 * RES_MARKER))
+    widen = -(-short // (2 * GRID)) * GRID
+    marker = box(cell, "rpm", *place(start - RES_MARKER, side - RES_MARKER - widen,
+                                      end + RES_MARKER, side + segments * pitch - RES_SPACE + RES_MARKER + widen))
+    return Device({"low": low, "high": high}, to_um(marker), to_um(poly))
+
+
+
+# NET NAMES
+TEXT = 5
+
+
+def name(cell, text, x, y, layer="met1"):
+    """A name for an inner net at (x, y) um on metal already drawn there, as text only, so it makes no port."""
+    cell.add(gdstk.Label(text, (round(x, 3), round(y, 3)), layer=LAYERS[layer][0], texttype=TEXT))
