@@ -25,8 +25,10 @@ unit:
 layout: tools
 	$(PYTHON) layout/mulvref_core.py
 	$(PYTHON) layout/mulvref_prereg.py
+	$(PYTHON) layout/mulvref_ibias.py
 	$(PYTHON) layout/mulvref_startup.py
 	$(PYTHON) layout/mulvref_pdsw.py
+	$(PYTHON) layout/mulvref.py
 
 signoff:
 	@for config in signoff/*.toml; do \
