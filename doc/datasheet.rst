@@ -10,12 +10,11 @@ core that halves the sum of one NMOS and one PMOS gate voltage run from
 vreg. Every device is a g5v0d10v5 MOS, except R1 of the bias (res_high_po)
 and the Miller capacitor (cap_mim_m3_1). The output is untrimmed.
 
-Every figure below names the run that made it. "Extracted" means the
-pre-regulator and the core simulated from their layouts (capacitance only)
-with the bias, start-up and power-down switches as schematic netlists with
-estimated wire loads. "Model" means model/mulvref_model.py with its terms
-measured at the same corner. The bias, start-up and power-down switches are
-not drawn yet.
+Every figure below names the run that made it. "Extracted" means the five
+blocks simulated from their layouts (capacitance only), wired by the top
+netlist. "Macro" means the whole macro extracted as one from its top layout,
+the wiring between the blocks included (signoff/mulvref_macro.toml). "Model"
+means model/mulvref_model.py with its terms measured at the same corner.
 
 Block diagram
 -------------
@@ -58,6 +57,51 @@ Pins
      - output
      - 1.208 V at tt
      - reference voltage, for a capacitive load of 2 pF and no DC load
+
+Layout and pins
+---------------
+
+The macro is 156.305 by 82.020 um (12,820 um2), drawn up to met4. ``make
+layout`` writes build/gds/mulvref.gds and build/lef/mulvref.lef. The LEF is
+CLASS BLOCK with its origin at the lower left corner, and obstructs li1 to
+met4 over the whole macro except under the pins. cells/mulvref.v is the
+blackbox Verilog view and cells/mulvref.sym the xschem symbol.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Side
+     - Layer
+     - Shape (x, y from the lower left corner)
+     - Direction, use
+   * - vdd
+     - west
+     - met3
+     - 1.2 by 2.0 um at x 0 to 1.2, y 68.145 to 70.145
+     - inout, power
+   * - vss
+     - south
+     - met3
+     - 2.0 by 0.9 um at x 44.0 to 46.0, y 0 to 0.9
+     - inout, ground
+   * - pd
+     - south
+     - met2
+     - 0.6 by 0.6 um at x 40.905 to 41.505, y 0 to 0.6
+     - input, signal
+   * - vref
+     - south
+     - met3
+     - 0.6 by 0.9 um at x 82.7 to 83.3, y 0 to 0.9
+     - output, signal
+
+.. figure:: mulvref_layout.png
+
+   The whole macro. Pre-regulator at the top left, start-up and power-down
+   switches under it, core (upside down) at the bottom right under the bias,
+   inside their vss ring. The empty area left of the bias is kept for the
+   value ladder of the trim.
 
 Operating conditions
 --------------------

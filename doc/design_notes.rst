@@ -278,6 +278,79 @@ the kick current's stack, with M31 off below them.
    :header-rows: 1
 
 
+The whole macro drawn
+---------------------
+
+Every block is now drawn by its own gdstk script on layout/devices.py, and
+layout/mulvref.py places the five and wires them. Each block brings its ports
+out on met2 stubs that end at its edge, and keeps met3 and above free, except
+the pre-regulator's two MIM capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+     - Matching
+   * - mulvref_prereg
+     - 55.49 by 46.62 um
+     - 2,587 um2
+     - M1 in the middle of the eight M2 units, M5 between the two halves of M5r
+   * - mulvref_ibias
+     - 69.68 by 53.24 um
+     - 3,710 um2
+     - the 1:8 pair in three rows of six with M7 in the middle and a dummy
+       finger at each row end, R1 in four segments a leg between two dummy
+       segments, the vbp mirror as six fingers M9n M9 M10 M10 M9 M9n in one well
+   * - mulvref_core
+     - 84.94 by 19.20 um
+     - 1,630 um2
+     - M13 and the divider interdigitated with dummies, M12 beside them
+   * - mulvref_startup
+     - 26.28 by 21.96 um
+     - 577 um2
+     - the kick stack in one vdd well, vref leaving M34 at the east edge
+   * - mulvref_pdsw
+     - 18.93 by 5.04 um
+     - 95 um2
+     - one row, the clamp drains in the order of their nets, vref's last
+   * - mulvref (top)
+     - 156.31 by 82.02 um
+     - 12,820 um2
+     - see below
+
+Floorplan, from the vdd edge:
+
+- The pre-regulator sits at the top left, with the vdd pin at its mirror row
+  on the west edge.
+- The start-up and the power-down switches sit under it, by the pd pin on
+  the south edge.
+- The core sits upside down at the bottom right, so its three M11 units face
+  up, and the bias sits over it, mirrored left to right, so its vbp mirror
+  lies right over M11. One vss ring of substrate taps runs round both.
+- vref leaves the core straight down to its pin on the south edge between two
+  vss wires tied to the ring. vdd runs only along the west edge, over the
+  start-up's kick stack and the power-down buffer, so no vdd wire crosses
+  vref, top or mid.
+- Six met4 tracks between the pre-regulator and the ring carry every net from
+  the left half to the core and the bias. Under and between the left-hand
+  blocks, met3 runs along x and met4 along y. The area left of the bias
+  inside the ring (about 17 by 53 um) is kept for the value ladder of the
+  trim, and the south edge for its level shifters.
+
+``make layout`` writes build/gds/mulvref.gds and build/lef/mulvref.lef (CLASS
+BLOCK, its size, each pin with its direction and use, and an obstruction over
+li1 to met4 except under the pins). cells/mulvref.v is the blackbox view and
+cells/mulvref.sym the xschem symbol. signoff/mulvref_macro.toml takes the top
+cell with its full layout and the LEF, and holds PSRR at 1 kHz and vref's
+window on the whole extracted macro at the five corners: -88.8 dB at worst
+and 1.102 to 1.286 V (ss_hot_low_res and ff_hot_high_res).
+
+The macro misses the area aim of 10,000 um2. The bias alone is 3,710 um2,
+of which the device outlines take about 3,300 um2, and the trim room and the
+channel beside the pre-regulator take about 1,300 um2 more.
+
 Crossings
 ---------
 
@@ -766,7 +839,10 @@ first cut, and the res spread of the kit moves it by +33 and -26 mV, against
 Still open
 ----------
 
-- The bias, the start-up and the power-down switches are not drawn.
+- The macro is 12,820 um2 against an aim of 10,000 um2 (D7 in
+  doc/design_review.rst).
+- The wake at sf, -40 C, 3.0 V and high res keeps 0.55 us to its 20 us
+  with every block extracted (D1).
 - Mismatch is run at the five corners and at the three crossings of
   signoff/mulvref_tight.toml, not at the other crossings.
 - The noise model reads low above about 200 kHz (see Model).

@@ -546,3 +546,80 @@ brown-outs with slow edges, pd glitches of 5 ns to 5 us, power-down current
 (at most 3.1 nA) with no floating node, and phase margin at 135 crossings
 (73.1 deg at worst). They did not check drift, noise, the headroom rows, the
 extracted layout, supply ramps slower than 1 ms, or pd below vdd level.
+
+Cases found while drawing the macro
+-----------------------------------
+
+Drawing the bias, the start-up and the power-down switches, and assembling
+the macro, turned up the cases below. Figures are from ``signoff run`` on
+signoff/mulvref.toml and signoff/mulvref_tight.toml with all five blocks
+extracted, and from signoff/mulvref_macro.toml on the whole extracted macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 27 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Covered by, status
+   * - D1
+     - The wake at sf, -40 C, 3.0 V and high res grew from 18.5 to 19.4 us
+       with a 10 us pd edge, and to 19.5 us in the worst of 30 samples,
+       against 20 us. The bias mirror drawn as W 10 um fingers added about
+       0.4 us and R1's contact heads about 0.3 us.
+     - Minor
+     - None yet. The margin is 0.55 us.
+     - ``wake`` and ``wake_samples`` in mulvref_tight. Met, tight.
+   * - D2
+     - vref's peak over its final value at fs, -40 C, 3.6 V and high res
+       rose from 0.036 to 0.42 % nominal, and from 0.67 to 0.78 % in the
+       worst of 30 samples, once the start-up was extracted. Removing groups
+       of its extracted capacitances moved the nominal figure between 0.04
+       and 0.47 %, so it is the race of the kick against the loop, not one
+       coupling.
+     - Minor
+     - None. The row keeps 0.22 % over the samples.
+     - ``overshoot_ramp_samples`` and ``overshoot_wake_samples`` in
+       mulvref_tight. Met.
+   * - D3
+     - R1 folded into four segments a leg is about 2.1 % high from its
+       contact heads, so the bias current is 2.0 to 2.4 % low and vref 6 to
+       11 mV low. The least vref is 1.1025 V (ff_hot_high_res), the least
+       mismatch sample 1.0912 V against 1.08 V, and the drift 115 ppm/C at
+       tt and 236 ppm/C at worst, against 94 and 213 ppm/C.
+     - Minor
+     - None in this phase. The drift trim of R1 covers it.
+     - ``vref_corners``, ``mismatch_level`` and ``tc``. Met.
+   * - D4
+     - The start-up's planted fault patched only the netlist, so with the
+       start-up simulated from its layout the fault no longer reached the
+       circuit, and the faults check failed. Under a fault the inner nets
+       of an extracted block also have no names, which the powerup bench
+       probes.
+     - Major
+     - The fault now leaves M31's drain off sx in the schematic and the
+       layout alike, and is judged by ``startup_op`` of the start-up's own
+       configuration, whose bench reads only vref.
+     - faults check of signoff/mulvref_startup.toml. Caught.
+   * - D5
+     - The first top script left the nb clamp of the power-down switches
+       off the nb track, which stopped short of its riser.
+     - Major
+     - The track reaches the riser.
+     - LVS of signoff/mulvref_macro.toml, which found nb split in two. Met.
+   * - D6
+     - R1's middle node nr1, which powerdown probes, vanished from the
+       extraction once LVS merged the series segments.
+     - Minor
+     - The net carries a text label in the bias layout.
+     - ``pd_*`` rows of signoff/mulvref.toml run. Met.
+   * - D7
+     - The macro is 156.3 by 82.0 um, 12,820 um2, against an aim of
+       10,000 um2. The bias alone is 3,710 um2, of which the device
+       outlines take about 3,300 um2, and the macro keeps about 900 um2
+       beside the core for the value ladder of the trim.
+     - Minor
+     - None in this phase.
+     - The area figure of signoff/mulvref_macro.toml. Aim not met.

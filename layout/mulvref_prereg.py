@@ -9,7 +9,7 @@ M5 = dict(width=6, length=1)
 M5R = dict(width=7, length=0.5)
 M5S = dict(width=1, length=20)
 M6 = dict(width=1, length=20)
-CC = dict(width=5.5, length=5.5)
+CC = dict(width=6, length=6)
 CVBN = dict(width=12, length=12)
 
 # SPACING

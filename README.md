@@ -1,8 +1,8 @@
 # mulvref
 
-mulvref is an all-MOS voltage reference hard macro for SKY130. It runs from the 3.3 V I/O rail and gives about 1.20 V to the on-die LDOs of a processor, next to switching logic, so its main figure is supply rejection. A super-source-follower pre-regulator makes a quiet rail, vreg, from vdd, a little above the core's top node, and the bias and the core run from vreg. Every device is a g5v0d10v5 MOS, except R1 of the bias (res_high_po) and the Miller capacitor (cap_mim_m3_1). The design follows the pre-regulated non-bandgap reference of Huang et al., "A -100 dB Power Supply Rejection Ratio Non-bandgap Voltage Reference" (sections 2.2 and 2.3), with a core of our own for this kit and a set point taken from the core's top node (doc/design_notes.rst).
+mulvref is an all-MOS voltage reference hard macro for SKY130. It runs from the 3.3 V I/O rail and gives about 1.20 V to the on-die LDOs of a processor, next to switching logic, so its main figure is supply rejection. A super-source-follower pre-regulator makes a quiet rail, vreg, from vdd, a little above the core's top node, and the bias and the core run from vreg. Every device is a g5v0d10v5 MOS, except R1 of the bias (res_high_po) and the Miller capacitor (cap_mim_m3_1). The design follows the pre-regulated non-bandgap reference of Huang et al., "A -100 dB Power Supply Rejection Ratio Non-bandgap Voltage Reference" (sections 2.2 and 2.3), with a core designed for this kit and a set point taken from the core's top node (doc/design_notes.rst).
 
-The pre-regulator and the core are drawn by gdstk scripts in layout/ and every row simulates their extracted netlists. The bias, the start-up and the power-down switches are schematic netlists with junction areas and estimated wire loads.
+Every block is drawn by its own gdstk script in layout/, and layout/mulvref.py places the five blocks and wires them into the macro, 156.3 by 82.0 um (12,820 um2). Every row of signoff/mulvref.toml simulates the five blocks from their extracted layouts, and signoff/mulvref_macro.toml judges the whole macro extracted as one, the wiring between the blocks included.
 
 ```
  vdd ──┬──────────────────┬───────────────────────┐
@@ -32,32 +32,32 @@ The pre-regulator and the core are drawn by gdstk scripts in layout/ and every r
 | Block | File | Ports | Contents |
 |---|---|---|---|
 | mulvref_prereg | cells/mulvref_prereg.sp, layout/mulvref_prereg.py | vdd vss vbn top vset ng nb vfb vreg | M1 and M2 mirror from vdd (2:8), M3 from vbn, follower M5 (source vfb), sink M6, shunt M4, set-point diode M5r from top in two halves around M5 with its sink M5s, Miller capacitor Cc of about 70 fF, 0.3 pF on vbn |
-| mulvref_ibias | cells/mulvref_ibias.sp | vreg vss vbw vbn vbp | beta multiplier with its 1:8 pair (gate vbw) in weak inversion, R1 of 150 kohm, PMOS mirror from vreg, vbn diode M16 for the long mirrors |
+| mulvref_ibias | cells/mulvref_ibias.sp, layout/mulvref_ibias.py | vreg vss vbw vbn vbp | beta multiplier with its 1:8 pair (gate vbw) in weak inversion, R1 of 150 kohm, PMOS mirror from vreg, vbn diode M16 for the long mirrors |
 | mulvref_core | cells/mulvref_core.sp, layout/mulvref_core.py | vreg vss vbp vref pd top | M11 from vbp, NMOS diode M13 and short PMOS diode M12 in series, halving divider M15 over M14, clamps on top and mid (pd pin wired to pdi) |
-| mulvref_startup | cells/mulvref_startup.sp | vdd vss ng nb vbw vbn vset vreg vref pd | kick current of 0.2 to 0.7 uA, followers that lift vbw, vset and vref no further than the kick level, copies of the kick current out of ng, nb and vset, sense on vbn (pd pin wired to pdi) |
-| mulvref_pdsw | cells/mulvref_pdsw.sp | vdd vss pd ng nb vset vbw vbn vbp vreg vref pdi | two inverters that buffer pd to pdi, and the clamps |
-| mulvref | cells/mulvref.sp | vdd vss pd vref | the top, which only wires the blocks and joins vfb to vreg |
+| mulvref_startup | cells/mulvref_startup.sp, layout/mulvref_startup.py | vdd vss ng nb vbw vbn vset vreg vref pd | kick current of 0.2 to 0.7 uA, followers that lift vbw, vset and vref no further than the kick level, copies of the kick current out of ng, nb and vset, sense on vbn (pd pin wired to pdi) |
+| mulvref_pdsw | cells/mulvref_pdsw.sp, layout/mulvref_pdsw.py | vdd vss pd ng nb vset vbw vbn vbp vreg vref pdi | two inverters that buffer pd to pdi, and the clamps |
+| mulvref | cells/mulvref.sp, layout/mulvref.py, cells/mulvref.v, cells/mulvref.sym | vdd vss pd vref | the top, which only wires the blocks and joins vfb to vreg; its blackbox Verilog view and xschem symbol |
 
 ## Results
 
-The table gives the worst figure of `signoff run signoff/mulvref.toml` over its five corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high res and cap), ff_hot (ff, 3.6 V, 125 C, low res and cap), ss_hot_low_res (ss, 3.0 V, 125 C, low res and cap) and ff_hot_high_res (ff, 3.0 V, 125 C, high res and cap). The pre-regulator and the core are extracted from their layouts (capacitance only), the other blocks are schematic, so signoff labels the rows as met on the schematic. The mismatch rows take 30 fixed-seed samples at each corner. The tightest project rows are vreg - top over the mismatch samples at ss_cold, 0.156 V against 0.15 V, the worst rejection from 1 kHz to 10 MHz at ss_hot_low_res, -50.6 dB against -50 dB, and the mismatch sample window, whose highest sample is 1.310 V at ss_hot_low_res against 1.32 V.
+The table gives the worst figure of `signoff run signoff/mulvref.toml` over its five corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high res and cap), ff_hot (ff, 3.6 V, 125 C, low res and cap), ss_hot_low_res (ss, 3.0 V, 125 C, low res and cap) and ff_hot_high_res (ff, 3.0 V, 125 C, high res and cap). All five blocks are simulated from their extracted layouts (capacitance only), wired by the top netlist. The mismatch rows take 30 fixed-seed samples at each corner. The tightest project rows are vreg - top over the mismatch samples at ss_cold, 0.156 V against 0.15 V, and the mismatch sample window, whose lowest sample is 1.091 V at ff_hot_high_res against 1.08 V.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| PSRR at 1 kHz | at most -65 dB | -85.9 dB | ss_hot_low_res | psrr |
-| PSRR at DC (stretch) | at most -80 dB | -85.9 dB | ss_hot_low_res | psrr |
-| Temperature coefficient, box method, -40 to 125 C | at most 300 ppm/C | 213 ppm/C | ff_hot_high_res | tempco |
-| Supply current | at most 30 uA at tt | 8.4 uA | tt | powerup |
+| PSRR at 1 kHz | at most -65 dB | -88.8 dB | ss_hot_low_res | psrr |
+| PSRR at DC (stretch) | at most -80 dB | -88.8 dB | ss_hot_low_res | psrr |
+| Temperature coefficient, box method, -40 to 125 C | at most 300 ppm/C | 236 ppm/C | ff_hot_high_res | tempco |
+| Supply current | at most 30 uA at tt | 8.2 uA | tt | powerup |
 | Power-down current | at most 200 nA | 2.8 nA | ff_hot | powerdown |
-| Wake-up to within 1 % | at most 20 us | 15.4 us | ss_cold | powerdown |
-| Output sigma under mismatch | at most 12 mV | 6.3 mV | ss_hot_low_res | mismatch |
-| Pre-regulator phase margin | at least 55 deg | 74.6 deg | ff_hot | loop |
-| vref at tt | 1.14 to 1.26 V | 1.208 V | tt | powerup |
-| vref at every corner | 1.08 to 1.32 V | 1.112 to 1.297 V | ff_hot_high_res, ss_hot_low_res | powerup |
-| vref 20 us after a 1 us and a 1 ms ramp | 1.08 to 1.32 V | 1.112 to 1.297 V | ff_hot_high_res, ss_hot_low_res | powerup |
-| Model against transistors, PSRR at 1 kHz | at most 3 dB | 0.006 dB | tt | model |
-| vref's peak over its final value, ramps and pd release (project row) | at most 1 % | 0.02 % | ss_cold at -40 C and 3.6 V | powerup, powerdown |
-| Worst PSRR from 1 kHz to 10 MHz (project row) | at most -50 dB | -50.6 dB | ss_hot_low_res | psrr |
+| Wake-up to within 1 % | at most 20 us | 15.7 us | ss_cold | powerdown |
+| Output sigma under mismatch | at most 12 mV | 5.7 mV | ss_hot_low_res | mismatch |
+| Pre-regulator phase margin | at least 55 deg | 70.4 deg | ff_hot | loop |
+| vref at tt | 1.14 to 1.26 V | 1.201 V | tt | powerup |
+| vref at every corner | 1.08 to 1.32 V | 1.102 to 1.287 V | ff_hot_high_res, ss_hot_low_res | powerup |
+| vref 20 us after a 1 us and a 1 ms ramp | 1.08 to 1.32 V | 1.102 to 1.287 V | ff_hot_high_res, ss_hot_low_res | powerup |
+| Model against transistors, PSRR at 1 kHz | at most 3 dB | 0.39 dB | tt | model |
+| vref's peak over its final value, ramps and pd release (project row) | at most 1 % | 0.022 % | ff_hot_high_res at -40 C and 3.6 V | powerup, powerdown |
+| Worst PSRR from 1 kHz to 10 MHz (project row) | at most -50 dB | -53.7 dB | ss_hot_low_res | psrr |
 
 The project's own rows hold the operating point of the small-signal, drift and model benches, the vref of every mismatch sample, the loop's gain margin and the drift of a copy with every loop opened, the headroom on either side of vreg, the released start-up, vref's peak over its final value after supply ramps and pd releases, the start-up time, the brown-out recovery, the settled vref after power-down, the core's inner nodes and the clamped ports in power-down, the positive loop through the bias, PSRR at 100 kHz and 1 MHz and the worst PSRR up to 10 MHz (with 30 samples at ss_hot_low_res), the headroom rows and PSRR at DC over 30 samples, a 100 mV supply step, and the model's agreement at 10 and 100 kHz, on noise at 1 kHz and on drift. They are listed with the rows above in signoff/mulvref.toml, and all of them are met at the five corners. The drawn blocks have configurations of their own (signoff/mulvref_prereg.toml and signoff/mulvref_core.toml), with zero DRC errors, an LVS match and one rejection row each, and both end in SIGNOFF PASS. The pre-regulator is 55.5 by 46.6 um and the core 84.9 by 19.2 um. signoff/mulvref_tight.toml holds the rows that bind at three crossings: the overshoot at fs, -40 C, 3.6 V and high res (0.036 % nominal, 0.61 % at worst over 30 samples), the phase margin at ss, 125 C, 3.0 V and high res, where mismatch took it lowest before the revision (89.2 deg, 87.7 deg over 30 samples), and the wake and start-up time at sf, -40 C, 3.0 V and high res (17.4 us after a 10 ns pd edge and 18.5 us after a 10 us one, 18.7 us over 30 samples, and 14.7 us). The least phase margin of the crossings is now 69.9 deg at ff, -40 C, 3.0 V and low res (`make crossings`), and 68.5 deg over 30 samples there from a scratch run that CI does not repeat.
 
