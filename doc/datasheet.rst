@@ -55,7 +55,7 @@ Pins
      - high powers the macro down and pulls vreg and vref to vss
    * - vref
      - output
-     - 1.208 V at tt
+     - 1.201 V at tt
      - reference voltage, for a capacitive load of 2 pF and no DC load
 
 Layout and pins
@@ -144,29 +144,29 @@ and fs cold at 3.6 V with high res and cap). Every figure is extracted unless th
      - Worst, with crossings
      - Bench, source
    * - vref
-     - 1.208 V
-     - 1.112 to 1.297 V
-     - 1.112 to 1.297 V
+     - 1.201 V
+     - 1.102 to 1.287 V
+     - 1.102 to 1.287 V
      - powerup
    * - vref sigma, mismatch (30 samples a corner)
-     - 5.7 mV
-     - 6.3 mV (ss_hot_low_res)
+     - 5.3 mV
+     - 5.7 mV (ss_hot_low_res)
      - not run
      - mismatch
    * - vref of any mismatch sample
      -
-     - 1.099 to 1.310 V
+     - 1.091 to 1.300 V
      - not run
      - mismatch
    * - Drift, box method, -40 to 125 C
-     - 94 ppm/C
-     - 213 ppm/C (ff_hot_high_res)
-     - 213 ppm/C
-     - tempco; the model gives 95 and 213 ppm/C
+     - 114 ppm/C
+     - 236 ppm/C (ff_hot_high_res)
+     - 236 ppm/C
+     - tempco; the model gives 111 and 232 ppm/C
    * - Supply current
-     - 8.4 uA
-     - 12.3 uA (ff_hot, small-signal operating point)
-     - 12.3 uA
+     - 8.2 uA
+     - 12.0 uA (ff_hot, small-signal operating point)
+     - 12.0 uA
      - powerup at tt, psrr elsewhere
    * - Power-down current
      - 0.10 nA
@@ -174,90 +174,85 @@ and fs cold at 3.6 V with high res and cap). Every figure is extracted unless th
      - 5.5 nA (sf, 125 C, 3.6 V)
      - powerdown
    * - Wake-up, middle of the pd edge to 1 % of final
-     - 9.8 us
-     - 15.4 us (ss_cold)
-     - 17.4 us, 18.5 us with a 10 us pd edge (sf, -40 C, 3.0 V, high res)
-     - powerdown; 18.7 us over 30 samples there
+     - 10.2 us
+     - 15.7 us (ss_cold)
+     - 18.2 us, 19.4 us with a 10 us pd edge (sf, -40 C, 3.0 V, high res)
+     - powerdown; 19.5 us over 30 samples there
    * - Start-up, end of a 10 us ramp to 1 % of final
-     - 7.1 us
-     - 13.1 us (ss_cold)
-     - 14.7 us (sf, -40 C, 3.0 V, high res)
+     - 7.4 us
+     - 13.4 us (ss_cold)
+     - 15.8 us (sf, -40 C, 3.0 V, high res)
      - powerup
    * - vref's peak over its final value, 1 us and 1 ms ramps and 10 ns and 10 us pd edges
-     - 0.020 %
-     - 0.023 % (ss_cold at -40 C and 3.6 V, 1 ms ramp)
-     - 0.036 % (fs, -40 C, 3.6 V, high res)
-     - powerup, powerdown; 0.61 % over 30 samples at that crossing
+     - 0.018 %
+     - 0.024 % (ff_hot_high_res at -40 C and 3.6 V, 1 ms ramp)
+     - 0.40 % (fs, -40 C, 3.6 V, high res)
+     - powerup, powerdown; 0.77 % over 30 samples at that crossing
    * - PSRR at DC (1 Hz)
-     - -107.4 dB
-     - -85.9 dB (ss_hot_low_res)
-     - -85.9 dB
+     - -107.8 dB
+     - -88.8 dB (ss_hot_low_res)
+     - -88.8 dB
      - psrr
    * - PSRR at 1 kHz
-     - -106.9 dB
-     - -85.9 dB (ss_hot_low_res)
-     - -85.9 dB
-     - psrr; the model is within 0.38 dB
+     - -107.4 dB
+     - -88.8 dB (ss_hot_low_res)
+     - -88.8 dB
+     - psrr; the model is within 0.8 dB; -88.8 dB on the macro extracted as one
    * - PSRR at 100 kHz
-     - -79.6 dB
-     - -78.2 dB (ff_hot_high_res)
-     - -78.0 dB (fs, 125 C, high res)
-     - psrr; the model is within 0.27 dB
+     - -81.8 dB
+     - -79.9 dB (ff_hot_high_res)
+     - -79.6 dB (fs, 125 C, high res)
+     - psrr; the model is within 0.33 dB
    * - PSRR at 1 MHz
-     - -65.6 dB
-     - -58.2 dB (ss_hot_low_res)
-     - -57.0 dB (fs, 125 C, high res)
+     - -66.7 dB
+     - -61.1 dB (ss_hot_low_res)
+     - -60.0 dB (fs, 125 C, high res)
      - psrr
    * - Worst PSRR from 1 kHz to 10 MHz
-     - -57.6 dB
-     - -50.6 dB (ss_hot_low_res)
-     - -50.6 dB
-     - psrr; -48.1 dB over 30 samples at ss_hot_low_res
+     - -57.1 dB
+     - -53.6 dB (ss_hot_low_res)
+     - -53.6 dB
+     - psrr; -52.8 dB over 30 samples at ss_hot_low_res
    * - Noise density at 1 kHz
-     - 351 nV/rtHz
+     - 350 nV/rtHz
      - 442 nV/rtHz (ss_hot_low_res)
      - 442 nV/rtHz
-     - model bench, .noise of the macro; the model is within 0.69 dB
+     - model bench, .noise of the macro; the model is within 0.7 dB
    * - Noise, 0.1 to 10 Hz
-     - 11.6 uV rms
-     - 14.6 uV rms (ss_hot_low_res)
-     - 14.6 uV rms
+     - 11.5 uV rms
+     - 14.5 uV rms (ss_hot_low_res)
+     - 14.5 uV rms
      - model bench, .noise of the macro integrated
    * - Noise, 10 Hz to 100 kHz
-     - 71 uV rms
+     - 70 uV rms
      - 91 uV rms (ss_hot_low_res)
      - 92 uV rms (fs, 125 C, low res)
      - model bench, .noise of the macro integrated
    * - vref output resistance at DC
-     - 0.91 Mohm
-     - 1.21 Mohm (ss_cold)
-     - 1.89 Mohm (sf, -40 C, 3.0 V, high res)
+     - 0.93 Mohm
+     - 1.27 Mohm (ss_cold)
+     - 2.03 Mohm (sf, -40 C, 3.0 V, high res)
      - model bench, a current into vref with vreg held, value at DC of its fit
    * - Pre-regulator phase margin
-     - 77.5 deg
-     - 74.6 deg (ff_hot)
-     - 69.9 deg (ff, -40 C, 3.0 V, low res)
-     - loop; 87.7 deg over 30 samples at ss, 125 C, high res
+     - 76.7 deg
+     - 75.0 deg (ff_hot)
+     - 70.2 deg (ff, -40 C, 3.0 V, low res)
+     - loop; 83.8 deg over 30 samples at ss, 125 C, high res
    * - Pre-regulator gain margin
-     - 20.7 dB
-     - 19.6 dB (ss_cold)
-     - 19.4 dB (fs, -40 C, 3.0 V, low res)
+     - 21.3 dB
+     - 20.1 dB (ss_cold)
+     - 20.0 dB (fs, -40 C, 3.0 V, high res)
      - loop
    * - vref after a 100 mV step on vdd in 10 ns
      - 0.11 mV
-     - 0.17 mV (ss_hot_low_res)
-     - 0.17 mV
+     - 0.16 mV (ss_hot_low_res)
+     - 0.16 mV
      - step
-   * - Area, pre-regulator
-     - 55.49 by 46.62 um
+   * - Area
+     - 156.31 by 82.02 um, 12,820 um2
      -
      -
-     - layout/mulvref_prereg.py
-   * - Area, core
-     - 84.94 by 19.20 um
-     -
-     -
-     - layout/mulvref_core.py
+     - layout/mulvref.py
 
 The power-down current is the vdd current 150 to 200 us after pd rises,
 including the leakage of every clamp. The supply current at the other
@@ -269,8 +264,8 @@ margin and wake rows also at the three crossings of signoff/mulvref_tight.toml.
 Curves
 ------
 
-Made by ``make plots`` (doc/plots.py) from the circuit as committed, with the
-pre-regulator and the core extracted.
+Made by ``make plots`` (doc/plots.py) from the circuit as committed, with
+every block extracted.
 
 .. figure:: psrr.png
 
@@ -302,9 +297,22 @@ pre-regulator and the core extracted.
 
    Pre-regulator layout, M1 in the middle of the eight M2 units at the top.
 
+.. figure:: mulvref_ibias_layout.png
+
+   Bias layout, the vbp mirror along the bottom, the 1:8 pair in three rows
+   and R1 at the top.
+
 .. figure:: mulvref_core_layout.png
 
    Core layout.
+
+.. figure:: mulvref_startup_layout.png
+
+   Start-up layout.
+
+.. figure:: mulvref_pdsw_layout.png
+
+   Power-down switches.
 
 Application notes
 -----------------
@@ -315,32 +323,37 @@ pd input
    the macro, so a slow edge releases it near its midpoint. With pd high,
    vreg, vref and the bias nodes are held at vss (benches/pdlevels.csv gives
    every node). After pd falls, vref is within 1 % of its final value in
-   17.4 us at worst (sf, -40 C, 3.0 V, high res, 10 ns edge), 18.7 us over
-   30 mismatch samples there, and 18.5 us with a 10 us edge counted from its
-   midpoint, and never rises above its final value by more than 0.61 %
+   18.2 us at worst (sf, -40 C, 3.0 V, high res, 10 ns edge), 19.4 us with
+   a 10 us edge counted from its midpoint, and 19.5 us over 30 mismatch
+   samples there, and never rises above its final value by more than 0.77 %
    (fs, -40 C, 3.6 V, high res, 30 samples).
 
 Load on vref
-   vref is a high-impedance node (0.7 to 1.9 Mohm at DC over the corners and
+   vref is a high-impedance node (0.7 to 2.0 Mohm at DC over the corners and
    crossings), so it must drive MOS gates only. A DC load of 1 nA moves vref
-   by up to 1.9 mV. Every figure above is for 2 pF. A larger capacitance
+   by up to 2.0 mV. Every figure above is for 2 pF. A larger capacitance
    slows the wake-up and the start-up, since the divider charges the load at
    its own current, and it has not been simulated.
 
 Supply
    The rows were run with vdd fed through 10 ohm and 1 nH. Rejection is best
-   below 10 kHz. Near and above the pre-regulator's crossover (4.7 to
-   10.5 MHz over the corners and crossings) it falls to -50.6 dB at worst
-   near 2 MHz at ss and 125 C (-48.1 dB in the worst of 30 mismatch
-   samples), so ripple there should be filtered at the supply pin. The headroom vdd - vreg is 0.19 V at ss,
-   125 C and 3.0 V, which is the corner that sets every PSRR figure.
+   below 10 kHz. Near the pre-regulator's crossover (about 6 MHz at tt) it
+   falls to -53.6 dB at worst near 2 MHz at ss and 125 C (-52.8 dB in the
+   worst of 30 mismatch samples), so ripple there should be filtered at the
+   supply pin. The headroom vdd - vreg is 0.21 V at ss, 125 C and 3.0 V,
+   which is the corner that sets every PSRR figure below 1 MHz.
 
-Around the macro
-   The direct coupling from vdd to vref, about 0.1 fF in the macro, already
-   sets PSRR above about 10 kHz. A signal or supply wire routed over vref or
-   the core must not add coupling of that order, so vref should be shielded
-   by vss on its way to the LDOs. vss is the only ground, and it is also the
-   substrate tap of every block.
+Placement and routing over the macro
+   The macro uses li1 to met4, and the LEF obstructs all four over its whole
+   area, so only met5 may cross it. The direct coupling from vdd to vref,
+   about 0.1 fF inside the macro, already sets PSRR above about 10 kHz, so a
+   chip-level wire over the right half of the macro (the core and the bias,
+   inside their vss ring) must not add coupling of that order. Route
+   switching signals and vdd straps over the left half only, or shield the
+   right half with a vss plane on met5. vref leaves at the south edge
+   between two vss wires. Continue that shield (vss on either side, and no
+   other signal above or below it) on the way to the LDOs. vss is the only
+   ground, and it is also the substrate tap of every block.
 
 Rows not met
 ------------
@@ -348,13 +361,15 @@ Rows not met
 Every row of the specification, the stretch row PSRR at DC among them, and
 every project row is met at the five corners and the crossings. Not yet done:
 
-- The bias, the start-up and the power-down switches are schematic netlists,
-  so the macro has no full layout and no total area.
+- The macro is 12,820 um2 against an area aim of 10,000 um2.
+- The wake at sf, -40 C, 3.0 V and high res keeps only 0.55 us to its
+  20 us with a 10 us pd edge.
 - Mismatch is run at the five corners and at the three crossings of
   signoff/mulvref_tight.toml, not at the other crossings.
-- A supply dip from 3.6 V to 1.5 V for 5 us takes vref 1.11 % over its final
-  value at sf, -40 C and high res (a scratch deck on the schematic). The dip
-  lies below the supply range, and no row judges it yet (signoff/pending).
+- A supply dip from 3.6 V to 1.5 V for 5 us takes vref 0.90 % over its final
+  value at sf, -40 C and high res, and 5 of 30 mismatch samples over 1 %
+  (worst 1.03 %), extracted, in a scratch deck. The dip lies below the
+  supply range, and no row judges it yet (signoff/pending).
 - The noise model reads low above about 200 kHz, by about 8 dB at 1 MHz.
 - The phase margin is from the transistors only. The model's loop gain is
   not accurate enough near its crossover to give it.

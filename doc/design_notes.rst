@@ -207,11 +207,11 @@ Pre-regulator and power-down
 
 - M1 is two units and M3 six vbn units, and a 12 by 12 um MIM capacitor
   (about 0.3 pF) sits on vbn. The vbn pole moves away from the crossover,
-  which lies near 4.9 MHz at ss, 125 C, 3.0 V and high res, where the
+  which lies near 5 MHz at ss, 125 C, 3.0 V and high res, where the
   margin under mismatch was least before.
-- Cc is 5.5 by 5.5 um, which holds the extracted loop at 65 deg or more at
-  ff and -40 C and keeps the worst rejection up to 10 MHz under -50 dB (see
-  Design failures).
+- Cc is 6 by 6 um, which holds the loop at 70 deg or more at ff and -40 C
+  with every block extracted and keeps the worst rejection up to 10 MHz
+  under -53 dB (see Design failures).
 - M5 is W 6 um at L 1 um, and M5r two W 7 um halves at L 0.5 um drawn on
   either side of it. The density ratio of 9 (14 with M5 at W 4 um) keeps
   vreg - top from growing with temperature, and the larger pair halves its
@@ -225,8 +225,8 @@ Figures
 ~~~~~~~
 
 From ``signoff run`` on signoff/mulvref.toml (five corners) and
-signoff/mulvref_tight.toml (three crossings), with the pre-regulator and the
-core extracted and the other blocks schematic, and from the crossings run
+signoff/mulvref_tight.toml (three crossings) with every block extracted, once
+the macro was drawn (see The whole macro drawn), and from the crossings run
 (see Crossings):
 
 .. list-table::
@@ -236,32 +236,32 @@ core extracted and the other blocks schematic, and from the crossings run
      - Worst
      - Where
    * - vref's peak over its final value, ramps and pd edges
-     - 0.036 %
-     - fs, -40 C, 3.6 V, high res, 1 ms ramp
+     - 0.40 %
+     - fs, -40 C, 3.6 V, high res, pd release with a 10 ns edge
    * - the same, 30 samples
-     - 0.61 %
+     - 0.77 %
      - fs, -40 C, 3.6 V, high res, pd release
    * - wake, 10 ns and 10 us pd edges
-     - 17.4 and 18.5 us nominal, 18.7 us over 30 samples
+     - 18.2 and 19.4 us nominal, 19.5 us over 30 samples
      - sf, -40 C, 3.0 V, high res
    * - start-up time after a 10 us ramp
-     - 14.7 us
+     - 15.8 us
      - sf, -40 C, 3.0 V, high res
    * - phase margin
-     - 74.6 deg at the corners, 69.9 deg with the crossings
+     - 75.0 deg at the corners, 70.2 deg with the crossings
      - ff_hot; ff, -40 C, 3.0 V, low res
    * - phase margin, 30 samples
-     - 87.7 deg; 68.5 deg
+     - 83.8 deg; 69.2 deg
      - ss, 125 C, high res (tight run); ff, -40 C, 3.0 V, low res (a
        scratch configuration through ``signoff sim``)
    * - worst rejection, 1 kHz to 10 MHz
-     - -50.6 dB, -48.1 dB over 30 samples
+     - -53.6 dB, -52.8 dB over 30 samples
      - ss_hot_low_res
    * - vdd - vreg and vreg - top over 30 samples
-     - 0.159 V and 0.156 V
+     - 0.183 V and 0.156 V
      - ss_hot_low_res and ss_cold
    * - supply current
-     - 8.38 uA
+     - 8.23 uA
      - tt
 
 Power-down levels
@@ -361,10 +361,10 @@ temperature ends and both supplies, and res and cap low and high against tt,
 ss, ff, sf and fs at both temperature ends and 3.0 V, and fs at -40 C,
 3.6 V and high res), and tabulates its
 figures (benches/crossings.py). The mismatch rows stay at the five corners.
-The table below is its output for the circuit as committed, with the
-pre-regulator and the core extracted from their layouts and the other blocks
-schematic. Every row is met at every crossing, the model's among them, and so
-is the stretch row ``psrr_dc`` (-85.9 dB at worst, at ss_hot_low_res). Where a
+The table below is its output for the circuit as committed, with every block
+extracted from its layout. Every row is met at every crossing, the model's
+among them, and so is the stretch row ``psrr_dc`` (-88.8 dB at worst, at
+ss_hot_low_res). Where a
 row has conditions (supply ramps, pd edges, -40 C and 3.6 V), the overshoot
 columns give the largest over them and the other columns the plain run.
 
@@ -372,12 +372,12 @@ columns give the largest over them and the other columns the plain run.
    :file: ../benches/crossings.csv
    :header-rows: 1
 
-vref stays within 1.112 to 1.297 V at every corner and crossing, PSRR at
-1 kHz is -85.9 dB or better, the worst rejection up to 10 MHz is -50.6 dB
-(ss_hot_low_res), the phase margin is 69.9 deg or more (ff, -40 C, 3.0 V,
-low res), vref's peak over its final value is 0.036 % at most (fs, -40 C,
-3.6 V, high res, 1 ms ramp), the slowest wake is 17.4 us and the slowest
-start-up 14.7 us after the end of the ramp (both at sf, -40 C, 3.0 V and
+vref stays within 1.102 to 1.287 V at every corner and crossing, PSRR at
+1 kHz is -88.8 dB or better, the worst rejection up to 10 MHz is -53.6 dB
+(ss_hot_low_res), the phase margin is 70.2 deg or more (ff, -40 C, 3.0 V,
+low res), vref's peak over its final value is 0.40 % at most (fs, -40 C,
+3.6 V, high res, pd release), the slowest wake is 18.2 us and the slowest
+start-up 15.8 us after the end of the ramp (both at sf, -40 C, 3.0 V and
 high res).
 
 Model
@@ -443,21 +443,21 @@ Each term is a rational function fitted to its copy's response from 1 Hz to
 10 MHz (Sanathanan-Koerner iteration, weighted so that the error is even in
 dB), and its value at DC is the circuit parameter. The bench prints the
 worst error of every fit over the band (``fit_*_db``). For the terms of the
-PSRR it is 2.4 dB at most over the corners and crossings (H_rv at sf, -40 C,
-3.6 V; y_b 2.0 dB at sf, 125 C, 3.6 V) and 1.7 dB at tt (y_b). The loosest
-fit of the noise model is its vbn transfer, 0.75 dB at ss_cold.
-Superposition makes the sum exact for the measured transfers, so the
-agreement tests the split and the fitted forms, not one run against itself.
-vreg to vref comes only from the copy that drives vreg, never from a ratio of
-two nodes in the supply run.
+PSRR it is 2.7 dB at most over the corners and crossings (y_ds2 at fs,
+-40 C, 3.6 V, high res; H_rv 2.2 dB at sf, -40 C, 3.6 V) and 2.1 dB at tt
+(y_ds2). The loosest fit of the noise model is its vbn transfer, 0.59 dB at
+ff, -40 C and high res. Superposition makes the sum exact for the measured
+transfers, so the agreement tests the split and the fitted forms, not one
+run against itself. vreg to vref comes only from the copy that drives vreg,
+never from a ratio of two nodes in the supply run.
 
-At tt the model gives g_ds2 = 0.67 uS, N g_ds3 = 18 nS (3 % of g_ds2), T_0 =
-69.8 dB with unity gain at 7.8 MHz, H_rv = -27.3 dB and H_d = -115.9 dB at
+At tt the model gives g_ds2 = 0.69 uS, N g_ds3 = 18 nS (3 % of g_ds2), T_0 =
+70.0 dB with unity gain at 6.3 MHz, H_rv = -27.6 dB and H_d = -118.0 dB at
 1 kHz. H_d is the start-up's M34 coupling vdd into vref through its gate
 capacitances, partly cancelled below 10 kHz by the bias path, and it is the
 larger path above about 10 kHz, where the regulated path rises as the loop
-gain falls. At ss_hot_low_res M2 runs with 0.19 V across it, g_ds2 rises to
-2.7 uS and T_0 falls to 58.5 dB, which is why that corner sets every PSRR
+gain falls. At ss_hot_low_res M2 runs with 0.21 V across it, g_ds2 rises to
+2.1 uS and T_0 falls to 59.8 dB, which is why that corner sets every PSRR
 row up to 1 MHz.
 
 Noise is each block's own .noise at the node where it leaves the block,
@@ -469,23 +469,28 @@ referred to vref by the model's transfers and added as uncorrelated powers:
 
 S_core is vref with vreg, the core's vbp pin and the pre-regulator's vbn pin
 held, S_vbp and S_vbn are the bias with vreg held, and S_vreg is the
-pre-regulator with its vbn and top pins held. H_bp (-3.1 V/V at DC at tt,
-from the core's vbp pin driven alone) makes the bias the largest term, 67 %
-of the power at 1 kHz at tt, against 29 % for the core's own devices. The model reads 0.1 to 0.5 dB from the macro's
-.noise up to 100 kHz and about 8 dB low at 1 MHz, where terms that the
+pre-regulator with its vbn and top pins held. H_bp, from the core's vbp pin
+driven alone, makes the bias the largest term at 1 kHz (-3.1 V/V at DC at
+tt, 67 % of the power against 29 % for the core's own devices, in the model
+run before the start-up revision; these shares have not been taken again).
+At 1 kHz the model reads within 0.7 dB of the macro's .noise over the
+corners and crossings (the model sweep); it was about 8 dB low at 1 MHz in
+the run before the revision, where terms that the
 split leaves out (correlated bias noise, the loads' current noise into vreg)
 matter. Noise figures above 100 kHz are the macro's .noise, not the model's.
 
 Drift fits V_GS13 (mid) and V_SG12 (top - mid) from the macro's temperature
 sweep with quadratics about 27 C, and scales their sum by the divider's ratio
-at 27 C. At tt M13's gate voltage rises by 1.34 mV/K at its bias current and
-M12's falls by 1.57 mV/K. vref therefore falls by about 0.12 mV/K, and with
-the curvature the model gives 93 ppm/C against 92 ppm/C on the transistors.
+at 27 C. At tt M13's gate voltage rises by 1.30 mV/K at its bias current and
+M12's falls by 1.57 mV/K (model sweep, every block extracted). vref therefore
+falls by about 0.14 mV/K, and with the curvature the model gives 111 ppm/C
+against 114 ppm/C on the transistors.
 
 The rows ``model_psrr`` (1 kHz), ``model_psrr_10k``, ``model_psrr_100k`` and
 ``model_noise`` (1 kHz) hold the errors within 3 dB at the five corners,
 ``model_drift`` holds the drift within 10 ppm/C of the transistors' from the
-same sweep (3.4 ppm/C at worst, at ff and 125 C), and ``model_op`` and
+same sweep (4.3 ppm/C at worst at the corners, at ff and 125 C, and
+6.9 ppm/C over the crossings), and ``model_op`` and
 ``model_op_current`` hold the operating point.
 ``make model-sweep`` (model/sweep.py) runs every row at the five corners and
 the 28 crossings and collects the model bench's figures and curves into
@@ -495,14 +500,14 @@ build/model_sweep/. Its table for the circuit as committed:
    :file: ../model/sweep.csv
    :header-rows: 1
 
-The largest PSRR errors are 0.38 dB at 1 kHz and 0.25 dB at 10 kHz (both at
-sf, -40 C, 3.0 V) and 0.27 dB at 100 kHz (ss_hot_low_res), and the largest
-noise error at 1 kHz is 0.69 dB (fs, -40 C, 3.6 V, high res). The model's
-PSRR at DC is -85.9 dB at worst, on the transistors -85.9 dB. The phase
+The largest PSRR errors are 0.80 dB at 1 kHz (sf, -40 C, 3.6 V), 0.57 dB at
+10 kHz (sf, -40 C, 3.0 V) and 0.33 dB at 100 kHz (sf, 125 C, low res), and
+the largest noise error at 1 kHz is 0.70 dB (fs, -40 C, high res). The
+model's PSRR at DC is -88.6 dB at worst, on the transistors -88.8 dB. The phase
 margin is not taken from the model, because the fitted loop gain is least
 accurate near its crossover at the edge of the fitted band. With the planted
 Cc fault (see
-Other checks) the model's crossover falls from 7.8 to about 1.0 MHz at tt.
+Other checks) the model's crossover falls from 6.3 to about 1.0 MHz at tt.
 
 Design failures
 ---------------
@@ -775,6 +780,30 @@ Model copies away from the macro's operating point
    at reltol 1e-6, as in the loop bench. Every PSRR error is then under
    0.1 dB at the corners named above.
 
+Phase margin once every block was drawn
+   With all five blocks extracted, the least phase margin over the
+   crossings fell from 69.9 to 65.7 deg at ff, -40 C, 3.0 V and low res,
+   against the 65 deg of ``pm_design``, while the worst rejection up to
+   10 MHz improved from -50.6 to -53.7 dB. Fix: Cc at 6 by 6 um, which
+   gives 70.2 deg there and -53.6 dB at ss_hot_low_res (``signoff sim`` of
+   loop and psrr at six crossings).
+
+A planted fault that no longer reached the circuit
+   The start-up's fault patched only its netlist, so once the start-up was
+   simulated from its layout the fault changed nothing, and the faults
+   check failed. Fix: the fault leaves M31's drain off sx in the schematic
+   and the layout alike, and is judged by the start-up's own configuration.
+
+A probed net lost in the extraction
+   powerdown probes R1's middle node nr1, which vanished once LVS merged the
+   series segments of the drawn R1. Fix: the net carries a text label in
+   the bias layout.
+
+A clamp left off its track
+   The first top script ran the nb track short of the power-down switches'
+   nb riser. LVS of the whole macro found nb in two pieces. Fix: the track
+   reaches the riser.
+
 Other checks
 ------------
 
@@ -784,17 +813,21 @@ of vref times its Pelgrom sigma (8.2 mV um for the NMOS, 12 mV um for the
 PMOS). The largest terms are M10 (3.9 mV), M12 (3.6 mV), M14 and M15
 (1.8 and 1.4 mV), M9 (1.3 mV) and the three M11 units (1.0 mV each), for a
 root sum of squares of 6.5 mV, the same after M1 and M2 were widened. The
-Monte Carlo row ``vref_sigma``, with the two blocks extracted, gives 5.4 to
-6.3 mV over the five corners (30 samples each, worst at ss_hot_low_res), and
-every sample lies within 1.099 to 1.310 V (``mismatch_level``). The PMOS
+Monte Carlo row ``vref_sigma``, with every block extracted, gives 5.0 to
+5.7 mV over the five corners (30 samples each, worst at ss_hot_low_res), and
+every sample lies within 1.091 to 1.300 V (``mismatch_level``). The budget
+was run again with the bias drawn (its dummies add six terms of zero) and
+gives the same 6.45 mV. The PMOS
 diode M10 of the bias mirror is the term to enlarge first.
 
-Planted faults (``signoff run``, faults check): the start-up's kick out of
-ng with its gate on vss fails ``startup``, Cc drawn at 14 by 14 um (about
-0.4 pF) in the schematic and the layout fails ``pm`` at every corner, and
-M15 drawn at the same-well spacing from M14 fails LVS of the core. With the
+Planted faults (``signoff run``, faults check): M31's drain left off sx in
+the start-up's schematic and layout fails ``startup_op`` of the start-up's
+configuration, Cc drawn at 14 by 14 um (about 0.4 pF) in the schematic and
+the layout fails ``pm`` at every corner, M15 drawn at the same-well spacing
+from M14 fails LVS of the core, and the macro's vref pin drawn on its vss
+shield wire fails LVS of the macro. With the
 Cc fault the model bench at tt gives a crossover of 1.04 MHz against 1.06 MHz
-on the transistors (7.7 MHz without the fault) and still meets the
+on the transistors (6.3 MHz without the fault) and still meets the
 transistors within 0.1 dB. M3 drawn at L 2 um, which moves the N gds3 term
 most, was tried first, but its gates no longer line up with the other vbn
 sinks and the layout script cannot route it without a redesign of that
@@ -804,7 +837,7 @@ Start-up time (``start_time``, powerup): first written from the start of the
 10 us supply ramp, the row read 22.9 us at sf, -40 C, 3.0 V and high res
 against its 20 us, 12.9 us of it after the ramp had ended. It is now taken
 from the end of the ramp, as the wake time is taken from the pd release,
-and is 14.7 us at worst over the crossings with the revised start-up.
+and is 15.8 us at worst over the crossings with every block extracted.
 
 Supply step (``step``, five corners): vdd steps by 100 mV in 10 ns away from
 the nearer end of its range and back. vref moves by at most 0.20 mV and is
@@ -847,9 +880,10 @@ Still open
   signoff/mulvref_tight.toml, not at the other crossings.
 - The noise model reads low above about 200 kHz (see Model).
 - A supply dip from 3.6 V to 1.5 V for 5 us with 100 ns edges takes vref
-  1.11 % over its final value at sf, -40 C and high res (R15 in
-  doc/design_review.rst, a scratch deck, schematic). No row judges supply
-  dips yet, and the item stands in signoff/pending.
+  0.90 % over its final value at sf, -40 C, 3.6 V and high res with every
+  block extracted, and 5 of 30 mismatch samples over 1 % (worst 1.03 %), in
+  a scratch deck through ``signoff sim`` (R15 in doc/design_review.rst). No
+  row judges supply dips yet, and the item stands in signoff/pending.
 - The second arrangement's own changes to the plan (the lengths of M5 and
   M5r, the divider, Cc, the loop probe and the width of M1 and M2) have had
   no independent reading of their own; the start-up and the pre-regulator

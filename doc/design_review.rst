@@ -406,8 +406,7 @@ later reading of it, with simulation, found four faults where no row looked.
 They were mended before the rest of the macro is drawn. The start-up of R5 above
 is replaced by the one reviewed in the next section. Figures are from
 ``signoff run`` on signoff/mulvref.toml and signoff/mulvref_tight.toml for the
-commit that holds this table, with the pre-regulator and the core extracted
-and the other blocks schematic.
+commit that holds this table, with every block extracted.
 
 .. list-table::
    :header-rows: 1
@@ -432,9 +431,9 @@ and the other blocks schematic.
        lets go once vbn is up (doc/design_notes.rst).
      - ``overshoot_ramp`` and ``overshoot_wake`` at the five corners and at
        -40 C and 3.6 V, with 1 us and 1 ms ramps and 10 ns and 10 us pd
-       edges: 0.023 % at worst. In mulvref_tight at fs, -40 C, 3.6 V, high
-       res: 0.036 % nominal, 0.54 % (ramp) and 0.61 % (pd) at worst over 30
-       samples. Met.
+       edges: 0.024 % at worst. In mulvref_tight at fs, -40 C, 3.6 V, high
+       res: 0.40 % nominal, 0.70 % (ramp) and 0.77 % (pd) at worst over 30
+       samples (D2). Met.
    * - DR17
      - At ss, 125 C, 3.0 V and high res the nominal phase margin was
        61.9 deg and fell to 55.6 deg over 30 samples, as the crossover moved
@@ -442,12 +441,12 @@ and the other blocks schematic.
      - Major
      - M1 in two units, so ng follows vdd further up, M3 in six vbn units,
        and a 0.3 pF MIM capacitor on vbn, which moves the vbn pole away from
-       the crossover (now near 4.9 MHz there). Cc at 5.5 by 5.5 um, so the
-       extracted loop keeps 65 deg at ff, -40 C, 3.0 V and low res.
-     - ``pm_design`` and ``pm_samples`` in mulvref_tight: 89.2 deg nominal
-       and 87.7 deg at worst over 30 samples. ``pm_design`` at the five
-       corners: 74.6 deg at worst (ff_hot); over the crossings 69.9 deg
-       (ff, -40 C, 3.0 V, low res), and 68.5 deg over 30 samples there
+       the crossover. Cc at 6 by 6 um, so the loop keeps 70 deg at ff,
+       -40 C, 3.0 V and low res with every block extracted.
+     - ``pm_design`` and ``pm_samples`` in mulvref_tight: 85.1 deg nominal
+       and 83.8 deg at worst over 30 samples. ``pm_design`` at the five
+       corners: 75.0 deg at worst (ff_hot); over the crossings 70.2 deg
+       (ff, -40 C, 3.0 V, low res), and 69.2 deg over 30 samples there
        (scratch configuration through ``signoff sim``, not in CI). Met.
    * - DR18
      - At ss_hot_low_res PSRR was -55.6 dB at 1 MHz but -45.3 dB at
@@ -456,9 +455,9 @@ and the other blocks schematic.
      - Major
      - The changes of DR17 and DR19. The larger M5 raises the loop gain near
        the crossover, and vdd - vreg grows where it was least.
-     - ``psrr_worst`` (1 kHz to 10 MHz, at most -50 dB): -50.6 dB at worst
-       (ss_hot_low_res). ``psrr_worst_samples`` (at most -45 dB): -48.1 dB
-       at worst. Met, with 0.6 dB to spare at the corner.
+     - ``psrr_worst`` (1 kHz to 10 MHz, at most -50 dB): -53.6 dB at worst
+       (ss_hot_low_res). ``psrr_worst_samples`` (at most -45 dB): -52.8 dB
+       at worst. Met.
    * - DR19
      - Over 30 samples at ss_cold, 12 fell under the 0.15 V of vreg - top
        (least 0.117 V), and at ss_hot_low_res vdd - vreg fell to 0.137 V.
@@ -468,8 +467,8 @@ and the other blocks schematic.
        either side of it. The density ratio fell from 14 to 9, so vreg - top
        grows less with temperature.
      - ``m2_headroom_samples`` and ``m11_headroom_samples`` at the five
-       corners: 0.159 and 0.156 V at worst. ``psrr_dc_samples`` (stretch):
-       -81.8 dB at worst. Met.
+       corners: 0.183 and 0.156 V at worst. ``psrr_dc_samples`` (stretch):
+       -84.6 dB at worst. Met.
 
 Review of the start-up revision
 -------------------------------
@@ -505,8 +504,8 @@ follower M40, the vset follower M41 and the copies on nb and vset M38 and M42.
        level and the divider closes the rest.
      - Minor
      - None beyond R14, which lowers the kick level a little.
-     - ``wake_samples`` in mulvref_tight: 18.7 us at worst over 30 samples.
-       Met.
+     - ``wake_samples`` in mulvref_tight: 19.5 us at worst over 30 samples
+       with every block extracted (D1). Met.
    * - R14
      - At fs, -40 C, 3.6 V and high res, 3 of 40 samples overshot 1 %
        (worst +1.50 %). The vref follower, then four times M32's width,
@@ -515,7 +514,7 @@ follower M40, the vset follower M41 and the copies on nb and vset M38 and M42.
      - Major
      - M34 as wide as M32, so vref is lifted only to about sk.
      - ``overshoot_ramp_samples`` and ``overshoot_wake_samples`` in
-       mulvref_tight: 0.54 and 0.61 % at worst. Met.
+       mulvref_tight: 0.70 and 0.77 % at worst (D2). Met.
    * - R15
      - A supply dip from 3.6 to 1.5 V for 5 us with 100 ns edges at sf,
        -40 C and high res gave +1.16 % on the plan's pre-regulator. In the
@@ -527,7 +526,10 @@ follower M40, the vset follower M41 and the copies on nb and vset M38 and M42.
        with Cc at 5 um), and at most 0.80 % at the other corners of a sweep
        of 12 (ten at -40 C and 3.6 V, ff at 125 C and 3.6 V, ss at -40 C and
        3.0 V) with dips to 1.25 to 2.0 V for 5 us and 100 ns edges (scratch
-       deck through ``signoff sim``, schematic). A 75 fF capacitor from
+       deck through ``signoff sim``, schematic). With every block drawn and
+       extracted the case gives +0.90 % nominal, the other 95 cases of the
+       sweep at most +0.59 %, and 5 of 30 mismatch samples exceed 1 %
+       (worst +1.03 %). A 75 fF capacitor from
        vreg to vss took it to 0.87 % but cost 4 deg of phase margin at ss,
        125 C and high res, and 0.2 dB of ``psrr_worst``. The dip lies
        below the supply range.
@@ -537,7 +539,9 @@ follower M40, the vset follower M41 and the copies on nb and vset M38 and M42.
        -50 dB with M5 at W 4 um.
      - Major
      - M5 at W 6 um (DR19).
-     - ``psrr_worst``: -50.6 dB with Cc at 5.5 um (-51.4 dB at 5 um). Met.
+     - ``psrr_worst``: -53.6 dB with every block extracted and Cc at 6 um
+       (-51.4 dB at 5 um with the bias, start-up and power-down switches
+       schematic). Met.
 
 The reader also ran, and found sound: the nominal overshoot at 135 crossings
 (at most 0.12 %), the kick level below the final vref everywhere, no stuck or
@@ -575,12 +579,13 @@ extracted, and from signoff/mulvref_macro.toml on the whole extracted macro.
    * - D2
      - vref's peak over its final value at fs, -40 C, 3.6 V and high res
        rose from 0.036 to 0.42 % nominal, and from 0.67 to 0.78 % in the
-       worst of 30 samples, once the start-up was extracted. Removing groups
+       worst of 30 samples, once the start-up was extracted (0.40 and
+       0.77 % with Cc at 6 um). Removing groups
        of its extracted capacitances moved the nominal figure between 0.04
        and 0.47 %, so it is the race of the kick against the loop, not one
        coupling.
      - Minor
-     - None. The row keeps 0.22 % over the samples.
+     - None. The row keeps 0.23 % over the samples.
      - ``overshoot_ramp_samples`` and ``overshoot_wake_samples`` in
        mulvref_tight. Met.
    * - D3

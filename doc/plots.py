@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/mulvref.toml"
 WORK = ROOT / "build" / "plots"
-NOTE = "doc/plots.py, signoff sim at {corner}, pre-regulator and core extracted"
+NOTE = "doc/plots.py, signoff sim at {corner}, every block extracted"
 
 # WHAT EACH PLOT WRITES OUT
 PLOTS = {

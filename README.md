@@ -49,29 +49,29 @@ The table gives the worst figure of `signoff run signoff/mulvref.toml` over its 
 | Temperature coefficient, box method, -40 to 125 C | at most 300 ppm/C | 236 ppm/C | ff_hot_high_res | tempco |
 | Supply current | at most 30 uA at tt | 8.2 uA | tt | powerup |
 | Power-down current | at most 200 nA | 2.8 nA | ff_hot | powerdown |
-| Wake-up to within 1 % | at most 20 us | 15.7 us | ss_cold | powerdown |
+| Wake-up to within 1 % | at most 20 us | 15.8 us | ss_cold | powerdown |
 | Output sigma under mismatch | at most 12 mV | 5.7 mV | ss_hot_low_res | mismatch |
-| Pre-regulator phase margin | at least 55 deg | 70.4 deg | ff_hot | loop |
+| Pre-regulator phase margin | at least 55 deg | 75.0 deg | ff_hot | loop |
 | vref at tt | 1.14 to 1.26 V | 1.201 V | tt | powerup |
 | vref at every corner | 1.08 to 1.32 V | 1.102 to 1.287 V | ff_hot_high_res, ss_hot_low_res | powerup |
 | vref 20 us after a 1 us and a 1 ms ramp | 1.08 to 1.32 V | 1.102 to 1.287 V | ff_hot_high_res, ss_hot_low_res | powerup |
-| Model against transistors, PSRR at 1 kHz | at most 3 dB | 0.39 dB | tt | model |
-| vref's peak over its final value, ramps and pd release (project row) | at most 1 % | 0.022 % | ff_hot_high_res at -40 C and 3.6 V | powerup, powerdown |
-| Worst PSRR from 1 kHz to 10 MHz (project row) | at most -50 dB | -53.7 dB | ss_hot_low_res | psrr |
+| Model against transistors, PSRR at 1 kHz | at most 3 dB | 0.37 dB | tt | model |
+| vref's peak over its final value, ramps and pd release (project row) | at most 1 % | 0.024 % | ff_hot_high_res at -40 C and 3.6 V | powerup, powerdown |
+| Worst PSRR from 1 kHz to 10 MHz (project row) | at most -50 dB | -53.6 dB | ss_hot_low_res | psrr |
 
-The project's own rows hold the operating point of the small-signal, drift and model benches, the vref of every mismatch sample, the loop's gain margin and the drift of a copy with every loop opened, the headroom on either side of vreg, the released start-up, vref's peak over its final value after supply ramps and pd releases, the start-up time, the brown-out recovery, the settled vref after power-down, the core's inner nodes and the clamped ports in power-down, the positive loop through the bias, PSRR at 100 kHz and 1 MHz and the worst PSRR up to 10 MHz (with 30 samples at ss_hot_low_res), the headroom rows and PSRR at DC over 30 samples, a 100 mV supply step, and the model's agreement at 10 and 100 kHz, on noise at 1 kHz and on drift. They are listed with the rows above in signoff/mulvref.toml, and all of them are met at the five corners. The drawn blocks have configurations of their own (signoff/mulvref_prereg.toml and signoff/mulvref_core.toml), with zero DRC errors, an LVS match and one rejection row each, and both end in SIGNOFF PASS. The pre-regulator is 55.5 by 46.6 um and the core 84.9 by 19.2 um. signoff/mulvref_tight.toml holds the rows that bind at three crossings: the overshoot at fs, -40 C, 3.6 V and high res (0.036 % nominal, 0.61 % at worst over 30 samples), the phase margin at ss, 125 C, 3.0 V and high res, where mismatch took it lowest before the revision (89.2 deg, 87.7 deg over 30 samples), and the wake and start-up time at sf, -40 C, 3.0 V and high res (17.4 us after a 10 ns pd edge and 18.5 us after a 10 us one, 18.7 us over 30 samples, and 14.7 us). The least phase margin of the crossings is now 69.9 deg at ff, -40 C, 3.0 V and low res (`make crossings`), and 68.5 deg over 30 samples there from a scratch run that CI does not repeat.
+The project's own rows hold the operating point of the small-signal, drift and model benches, the vref of every mismatch sample, the loop's gain margin and the drift of a copy with every loop opened, the headroom on either side of vreg, the released start-up, vref's peak over its final value after supply ramps and pd releases, the start-up time, the brown-out recovery, the settled vref after power-down, the core's inner nodes and the clamped ports in power-down, the positive loop through the bias, PSRR at 100 kHz and 1 MHz and the worst PSRR up to 10 MHz (with 30 samples at ss_hot_low_res), the headroom rows and PSRR at DC over 30 samples, a 100 mV supply step, and the model's agreement at 10 and 100 kHz, on noise at 1 kHz and on drift. They are listed with the rows above in signoff/mulvref.toml, and all of them are met at the five corners. Each drawn block has a configuration of its own (signoff/mulvref_prereg.toml, mulvref_ibias.toml, mulvref_core.toml, mulvref_startup.toml and mulvref_pdsw.toml), with zero DRC errors in KLayout and Magic, an LVS match and one row on that block alone with its budget named beside it. signoff/mulvref_macro.toml takes the top cell with its full layout and the LEF, and holds PSRR at 1 kHz (-88.8 dB at worst) and vref's window (1.102 to 1.286 V) on the whole macro extracted as one at the five corners. signoff/mulvref_tight.toml holds the rows that bind at three crossings: the overshoot at fs, -40 C, 3.6 V and high res (0.40 % nominal, 0.77 % at worst over 30 samples), the phase margin at ss, 125 C, 3.0 V and high res, where mismatch took it lowest before the revision (85.1 deg, 83.8 deg over 30 samples), and the wake and start-up time at sf, -40 C, 3.0 V and high res (18.2 us after a 10 ns pd edge and 19.4 us after a 10 us one, 19.5 us over 30 samples, and 15.8 us). The least phase margin of the crossings is 70.2 deg at ff, -40 C, 3.0 V and low res (`make crossings`), and 69.2 deg over 30 samples there from a scratch run that CI does not repeat.
 
-The crossings of the ranges (`make crossings`, 28 cases beyond the five corners, with the drawn blocks extracted) are tabulated in benches/crossings.csv, which doc/design_notes.rst includes.
+The crossings of the ranges (`make crossings`, 28 cases beyond the five corners, with every block extracted) are tabulated in benches/crossings.csv, which doc/design_notes.rst includes.
 
 The model (model/mulvref_model.py) gives PSRR against frequency as the sum of a path through vreg (M2's drain conductance, the N gds3 mirror path and the path through the bias, over vreg's closed-loop admittance, times vreg to vref) and the direct path from vdd to vref, with noise from each block's .noise and drift from the core's gate voltages. Its bench, `model`, measures every term at the same corner from copies of the macro with one wire held or driven. doc/datasheet.rst gives the electrical characteristics, curves and application notes.
 
-The full table, with least and greatest figures, is written to build/signoff/mulvref/spec/table.md by each run. The plots in doc/ are made by `make plots` (doc/plots.py) from the circuit as committed, with the drawn blocks extracted; the layout pictures are made by `klayout -zz -r layout/snapshot.py`.
+The full table, with least and greatest figures, is written to build/signoff/mulvref/spec/table.md by each run. The plots in doc/ are made by `make plots` (doc/plots.py) from the circuit as committed, with every block extracted; the layout pictures are made by `klayout -zz -r layout/snapshot.py`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this kind of machine, which judges what the project builds against the limits of the specification. Only SIGNOFF PASS is signed off. `signoff run` ends in SIGNOFF PASS on all four configurations in signoff/. signoff/pending holds one project item, the overshoot after a short supply dip below the supply range (R15 in doc/design_review.rst), which no row judges yet. The planted faults are the start-up's kick out of ng with its gate on vss (fails `startup`), Cc drawn at 14 by 14 um in the schematic and the layout (fails `pm`, and moves the model's loop crossover from 7.8 to about 1.0 MHz at tt) and the core's divider wells merged in the layout (fails LVS).
+The project needs `signoff`, the sign-off command installed on this kind of machine, which judges what the project builds against the limits of the specification. Only SIGNOFF PASS is signed off. `signoff run` ends in SIGNOFF PASS on all eight configurations in signoff/. signoff/pending holds one project item, the overshoot after a short supply dip below the supply range (R15 in doc/design_review.rst), which no row judges yet. The planted faults are M31's drain left off sx in the start-up's schematic and layout (fails `startup_op` of the start-up's configuration), Cc drawn at 14 by 14 um in the schematic and the layout (fails `pm`, and moves the model's loop crossover from about 6 to about 1 MHz at tt), the core's divider wells merged in the layout (fails LVS of the core) and the macro's vref pin drawn on its vss shield wire (fails LVS of the macro).
 
-`signoff run --release` was run on commit e9eb317, whose circuits, benches and limits are the ones described here, on all four configurations in signoff/, and each ended in SIGNOFF PASS (mulvref: the lock, the spec rows and its two planted faults; mulvref_tight: the lock and its rows; each drawn block: the lock, DRC, LVS, extraction and its row, and for the core its planted fault), with signoff/pending holding only the project item above.
+`signoff run --release` was last run on commit e9eb317, before the bias, the start-up and the power-down switches were drawn, on the four configurations of that commit, and each ended in SIGNOFF PASS. It has not been run on the drawn macro.
 
 ## Use
 
@@ -82,13 +82,13 @@ python3 -m pip install numpy pytest gdstk matplotlib
 make test
 ```
 
-`make test` runs the unit tests of the measurement scripts and the model, draws the two blocks (`make layout`, into build/gds/) and then `signoff run` on every configuration in signoff/, and is what CI runs. `make` runs the six main benches at tt and prints their figures. `make crossings` runs every row at the crossings of the ranges, `make pdlevels` tabulates every node's level in power-down at the five corners, and `make model-sweep` runs them too and collects the model's figures and its PSRR and noise curves at every corner and crossing into build/model_sweep/. `make gmid` writes the gm/ID tables to build/gmid/ and prints the headroom estimate, `make r1scan` runs tempco at tt with R1 scaled by 0.85, 1.01 and 1.15, `make mismatch-terms` gives the term-by-term mismatch budget at tt, and `make plots` remakes the PNG plots in doc/ (it needs matplotlib).
+`make test` runs the unit tests of the measurement scripts and the model, draws the five blocks and the macro (`make layout`), and then `signoff run` on every configuration in signoff/, and is what CI runs. `make layout` writes the GDS of every block and of the macro to build/gds/ (the macro is build/gds/mulvref.gds) and the macro's LEF to build/lef/mulvref.lef; the blackbox Verilog view is cells/mulvref.v and the xschem symbol cells/mulvref.sym. `make` runs the six main benches at tt and prints their figures. `make crossings` runs every row at the crossings of the ranges, `make pdlevels` tabulates every node's level in power-down at the five corners, and `make model-sweep` runs them too and collects the model's figures and its PSRR and noise curves at every corner and crossing into build/model_sweep/. `make gmid` writes the gm/ID tables to build/gmid/ and prints the headroom estimate, `make r1scan` runs tempco at tt with R1 scaled by 0.85, 1.01 and 1.15, `make mismatch-terms` gives the term-by-term mismatch budget at tt, and `make plots` remakes the PNG plots in doc/ (it needs matplotlib).
 
 | Folder | Holds |
 |---|---|
 | cells/ | one subcircuit a file, sizes explained beside the devices |
 | benches/ | one ngspice deck a bench, gmid/ for the gm/ID tables and the headroom estimate, the crossings, the R1 scan and the mismatch terms |
-| layout/ | the gdstk scripts of the drawn blocks and their shared device module |
+| layout/ | the gdstk scripts of the five blocks and the top, their shared device module, the LEF writer and the picture script |
 | signoff/ | the copy of the locked limits, the configurations with the drawn blocks' own limits, and the pending list |
 | model/ | the model, its command bench and decks, and the sweep |
 | tests/ | unit tests, faults/ for planted faults, cases/ and fixtures/ |
