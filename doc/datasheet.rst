@@ -197,7 +197,7 @@ and fs cold at 3.6 V with high res and cap). Every figure is extracted unless th
      - -107.4 dB
      - -88.8 dB (ss_hot_low_res)
      - -88.8 dB
-     - psrr; the model is within 0.8 dB; -88.8 dB on the macro extracted as one
+     - psrr; the model is within 0.8 dB; -88.7 dB on the macro extracted as one
    * - PSRR at 100 kHz
      - -81.8 dB
      - -79.9 dB (ff_hot_high_res)

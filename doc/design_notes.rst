@@ -344,8 +344,8 @@ BLOCK, its size, each pin with its direction and use, and an obstruction over
 li1 to met4 except under the pins). cells/mulvref.v is the blackbox view and
 cells/mulvref.sym the xschem symbol. signoff/mulvref_macro.toml takes the top
 cell with its full layout and the LEF, and holds PSRR at 1 kHz and vref's
-window on the whole extracted macro at the five corners: -88.8 dB at worst
-and 1.102 to 1.286 V (ss_hot_low_res and ff_hot_high_res).
+window on the whole extracted macro at the five corners: -88.7 dB at worst
+(ss_hot_low_res) and 1.102 to 1.286 V.
 
 The macro misses the area aim of 10,000 um2. The bias alone is 3,710 um2,
 of which the device outlines take about 3,300 um2, and the trim room and the
