@@ -212,7 +212,7 @@ and fs cold at 3.6 V with high res and cap). Every figure is extracted unless th
      - -57.1 dB
      - -53.6 dB (ss_hot_low_res)
      - -53.6 dB
-     - psrr; -52.8 dB over 30 samples at ss_hot_low_res
+     - psrr; -52.8 dB over 30 samples at ss_hot_low_res; -53.2 dB on the macro extracted as one
    * - Noise density at 1 kHz
      - 350 nV/rtHz
      - 442 nV/rtHz (ss_hot_low_res)

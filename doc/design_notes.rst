@@ -345,7 +345,9 @@ li1 to met4 except under the pins). cells/mulvref.v is the blackbox view and
 cells/mulvref.sym the xschem symbol. signoff/mulvref_macro.toml takes the top
 cell with its full layout and the LEF, and holds PSRR at 1 kHz and vref's
 window on the whole extracted macro at the five corners: -88.7 dB at worst
-(ss_hot_low_res) and 1.102 to 1.286 V.
+(ss_hot_low_res) and 1.102 to 1.286 V. Two project rows there hold the worst
+rejection from 1 kHz to 10 MHz (-53.2 dB at worst, at ss_hot_low_res) and
+the supply current at the operating point (5.6 uA at least, ss_cold).
 
 The macro misses the area aim of 10,000 um2. The bias alone is 3,710 um2,
 of which the device outlines take about 3,300 um2, and the trim room and the
@@ -803,6 +805,27 @@ A clamp left off its track
    The first top script ran the nb track short of the power-down switches'
    nb riser. LVS of the whole macro found nb in two pieces. Fix: the track
    reaches the riser.
+
+Implant slots between the power-down clamps
+   The first cut of the power-down switches failed the nsdm spacing rule in
+   the 0.35 um gaps between the clamps, where each device drew its own
+   implant and marker. Fix: one nsdm, one hvntm and one hvi rectangle over the
+   whole NMOS row.
+
+R1 high by its contact heads
+   Folded into four segments a leg, R1 came out about 2.1 % high in the
+   extraction, so the bias current is 2.0 to 2.4 % low and vref 6 to 11 mV
+   low (D3 in doc/design_review.rst). Nothing was changed, since the drift
+   trim of R1 takes it up; the least vref over the corners and crossings is
+   now 1.102 V.
+
+Start-up race and wake once extracted
+   With the start-up extracted, vref's peak at fs, -40 C, 3.6 V and high res
+   rose from 0.036 to about 0.4 % (0.77 % over 30 samples), and with the bias
+   drawn the wake at sf, -40 C, 3.0 V and high res rose to 19.4 us. Cause:
+   the parasitics of the start-up move the race of the kick against the loop,
+   and the bias mirror's W 10 um fingers (+0.4 us) and R1's heads (+0.3 us)
+   slow the bias. Both rows are still met, with less margin (D1 and D2).
 
 Other checks
 ------------

@@ -192,6 +192,23 @@ def label(cell, text, x, y, layer="met1"):
     cell.add(gdstk.Label(text, (um(x), um(y)), layer=number, texttype=PIN))
 
 
+def edge_ports(cell, ports, edges):
+    """Each port brought out on a met2 stub from its point to one side of edges, the block's bounding box
+    as it was before the stubs, and labelled at the stub's end; ports maps a name to (Terminal, side)."""
+    (west, south), (east, north) = edges
+    inset = WIRE / 2000
+    for name, (point, side) in ports.items():
+        end = {
+            "north": (point.x, north - inset),
+            "south": (point.x, south + inset),
+            "west": (west + inset, point.y),
+            "east": (east - inset, point.y),
+        }[side]
+        end = Terminal("met2", round(end[0], 3), round(end[1], 3))
+        route(cell, point, end, layer="met2")
+        label(cell, name, end.x, end.y, "met2")
+
+
 # MOS
 def mos(cell, kind, x, y, width, length, fingers=1):
     """A g5v0d10v5 MOS of total width and length in um, its diffusion's lower left corner at (x, y) um.

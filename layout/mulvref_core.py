@@ -117,8 +117,7 @@ wire((bus.x, bus.y), (bus.x, m11_tap.terminals["tap"].y))
 
 # PORTS
 # Each port leaves on a met2 stub that ends at the block's edge.
-(west_edge, south_edge), (east_edge, north_edge) = cell.bounding_box()
-inset = devices.WIRE / 2000
+edges = cell.bounding_box()
 
 # pd crosses the vss riser on met1 and drops to met2 under the top riser.
 pd_drop = metal(2.0, level + 0.9)
@@ -135,15 +134,6 @@ ports = {
     "vreg": (m11_tap.terminals["tap"], "south"),
     "vbp": (metal(83.0, m11[-1].terminals["gate"].y), "east"),
 }
-for name, (point, side) in ports.items():
-    end = {
-        "north": (point.x, north_edge - inset),
-        "south": (point.x, south_edge + inset),
-        "west": (west_edge + inset, point.y),
-        "east": (east_edge - inset, point.y),
-    }[side]
-    end = metal(round(end[0], 3), round(end[1], 3), "met2")
-    wire(point, end, layer="met2")
-    devices.label(cell, name, end.x, end.y, "met2")
+devices.edge_ports(cell, ports, edges)
 
 devices.save(block)

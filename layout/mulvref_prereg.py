@@ -143,8 +143,7 @@ wire((riser, cc.terminals["bottom"].y), cc.terminals["bottom"], layer="met2")
 
 # PORTS
 # Each port leaves on a met2 stub that ends at the block's edge.
-(west_edge, south_edge), (east_edge, north_edge) = cell.bounding_box()
-inset = devices.WIRE / 2000
+edges = cell.bounding_box()
 
 # ng leaves the M3 drains beside their column, which nb holds further down.
 ng_exit = metal(drains[3].x + 1.0, drains[3].y, "met2")
@@ -165,15 +164,6 @@ ports = {
     "vset": (metal(m5rb.terminals["gate"].x, SET_TRACK), "east"),
     "vreg": (metal(m2[-1].terminals["drain"].x, bus, "met2"), "east"),
 }
-for name, (point, side) in ports.items():
-    end = {
-        "north": (point.x, north_edge - inset),
-        "south": (point.x, south_edge + inset),
-        "west": (west_edge + inset, point.y),
-        "east": (east_edge - inset, point.y),
-    }[side]
-    end = metal(round(end[0], 3), round(end[1], 3), "met2")
-    wire(point, end, layer="met2")
-    devices.label(cell, name, end.x, end.y, "met2")
+devices.edge_ports(cell, ports, edges)
 
 devices.save(block)

@@ -185,8 +185,7 @@ cover("hvi", [(everything[0][0], everything[0][1], everything[1][0], everything[
 
 # PORTS
 # Each port leaves on a met2 stub that ends at the block's edge.
-(west_edge, south_edge), (east_edge, north_edge) = cell.bounding_box()
-inset = devices.WIRE / 2000
+edges = cell.bounding_box()
 ports = {
     "vdd": (supply, "north"),
     "vss": (bottom_tap.terminals["tap"], "south"),
@@ -199,15 +198,6 @@ ports = {
     "vbw": (metal(east, bias_track), "east"),
     "vref": (right(m34), "east"),
 }
-for name, (point, side) in ports.items():
-    end = {
-        "north": (point.x, north_edge - inset),
-        "south": (point.x, south_edge + inset),
-        "west": (west_edge + inset, point.y),
-        "east": (east_edge - inset, point.y),
-    }[side]
-    end = metal(round(end[0], 3), round(end[1], 3), "met2")
-    wire(point, end, layer="met2")
-    devices.label(cell, name, end.x, end.y, "met2")
+devices.edge_ports(cell, ports, edges)
 
 devices.save(block)

@@ -59,7 +59,7 @@ The table gives the worst figure of `signoff run signoff/mulvref.toml` over its 
 | vref's peak over its final value, ramps and pd release (project row) | at most 1 % | 0.024 % | ff_hot_high_res at -40 C and 3.6 V | powerup, powerdown |
 | Worst PSRR from 1 kHz to 10 MHz (project row) | at most -50 dB | -53.6 dB | ss_hot_low_res | psrr |
 
-The project's own rows hold the operating point of the small-signal, drift and model benches, the vref of every mismatch sample, the loop's gain margin and the drift of a copy with every loop opened, the headroom on either side of vreg, the released start-up, vref's peak over its final value after supply ramps and pd releases, the start-up time, the brown-out recovery, the settled vref after power-down, the core's inner nodes and the clamped ports in power-down, the positive loop through the bias, PSRR at 100 kHz and 1 MHz and the worst PSRR up to 10 MHz (with 30 samples at ss_hot_low_res), the headroom rows and PSRR at DC over 30 samples, a 100 mV supply step, and the model's agreement at 10 and 100 kHz, on noise at 1 kHz and on drift. They are listed with the rows above in signoff/mulvref.toml, and all of them are met at the five corners. Each drawn block has a configuration of its own (signoff/mulvref_prereg.toml, mulvref_ibias.toml, mulvref_core.toml, mulvref_startup.toml and mulvref_pdsw.toml), with zero DRC errors in KLayout and Magic, an LVS match and one row on that block alone with its budget named beside it. signoff/mulvref_macro.toml takes the top cell with its full layout and the LEF, and holds PSRR at 1 kHz (-88.7 dB at worst) and vref's window (1.102 to 1.286 V) on the whole macro extracted as one at the five corners. signoff/mulvref_tight.toml holds the rows that bind at three crossings: the overshoot at fs, -40 C, 3.6 V and high res (0.40 % nominal, 0.77 % at worst over 30 samples), the phase margin at ss, 125 C, 3.0 V and high res, where mismatch took it lowest before the revision (85.1 deg, 83.8 deg over 30 samples), and the wake and start-up time at sf, -40 C, 3.0 V and high res (18.2 us after a 10 ns pd edge and 19.4 us after a 10 us one, 19.5 us over 30 samples, and 15.8 us). The least phase margin of the crossings is 70.2 deg at ff, -40 C, 3.0 V and low res (`make crossings`), and 69.2 deg over 30 samples there from a scratch run that CI does not repeat.
+The project's own rows hold the operating point of the small-signal, drift and model benches, the vref of every mismatch sample, the loop's gain margin and the drift of a copy with every loop opened, the headroom on either side of vreg, the released start-up, vref's peak over its final value after supply ramps and pd releases, the start-up time, the brown-out recovery, the settled vref after power-down, the core's inner nodes and the clamped ports in power-down, the positive loop through the bias, PSRR at 100 kHz and 1 MHz and the worst PSRR up to 10 MHz (with 30 samples at ss_hot_low_res), the headroom rows and PSRR at DC over 30 samples, a 100 mV supply step, and the model's agreement at 10 and 100 kHz, on noise at 1 kHz and on drift. They are listed with the rows above in signoff/mulvref.toml, and all of them are met at the five corners. Each drawn block has a configuration of its own (signoff/mulvref_prereg.toml, mulvref_ibias.toml, mulvref_core.toml, mulvref_startup.toml and mulvref_pdsw.toml), with zero DRC errors in KLayout and Magic, an LVS match and one row on that block alone with its budget named beside it. signoff/mulvref_macro.toml takes the top cell with its full layout and the LEF, and holds PSRR at 1 kHz (-88.7 dB at worst) and vref's window (1.102 to 1.286 V) on the whole macro extracted as one at the five corners, with two project rows on the worst PSRR up to 10 MHz (-53.2 dB) and the supply current at the operating point. signoff/mulvref_tight.toml holds the rows that bind at three crossings: the overshoot at fs, -40 C, 3.6 V and high res (0.40 % nominal, 0.77 % at worst over 30 samples), the phase margin at ss, 125 C, 3.0 V and high res, where mismatch took it lowest before the revision (85.1 deg, 83.8 deg over 30 samples), and the wake and start-up time at sf, -40 C, 3.0 V and high res (18.2 us after a 10 ns pd edge and 19.4 us after a 10 us one, 19.5 us over 30 samples, and 15.8 us). The least phase margin of the crossings is 70.2 deg at ff, -40 C, 3.0 V and low res (`make crossings`), and 69.2 deg over 30 samples there from a scratch run that CI does not repeat.
 
 The crossings of the ranges (`make crossings`, 28 cases beyond the five corners, with every block extracted) are tabulated in benches/crossings.csv, which doc/design_notes.rst includes.
 
