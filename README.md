@@ -71,7 +71,7 @@ The full table, with least and greatest figures, is written to build/signoff/mul
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, which judges what the project builds against the limits of the specification. Only SIGNOFF PASS is signed off. `signoff run` ends in SIGNOFF PASS on all eight configurations in signoff/. signoff/pending holds one project item, the overshoot after a short supply dip below the supply range (R15 in doc/design_review.rst), which no row judges yet. The planted faults are M31's drain left off sx in the start-up's schematic and layout (fails `startup_op` of the start-up's configuration), Cc drawn at 14 by 14 um in the schematic and the layout (fails `pm`, and moves the model's loop crossover from about 6 to about 1 MHz at tt), the core's divider wells merged in the layout (fails LVS of the core) and the macro's vref pin drawn on its vss shield wire (fails LVS of the macro).
 
-`signoff run --release` was run on commit 5f93cb0, whose circuits, layouts, benches and limits are the ones described here, on all eight configurations in signoff/, and each ended in SIGNOFF PASS, with signoff/pending holding only the project item above.
+`signoff run --release` was run on commit 5f93cb0 on all eight configurations in signoff/, and each ended in SIGNOFF PASS, with signoff/pending holding only the project item above. The circuits and layouts are unchanged since; three project rows added later (the macro's worst PSRR and supply current, and the bias bench's vref) have passed only in the ordinary runs.
 
 ## Use
 
