@@ -12,7 +12,8 @@ untrimmed circuit.
 
 The figures below are estimates from the R1 scan and from single-device runs
 (``signoff sim`` and plain ngspice on the combined models), not from the
-circuit as built.
+circuit as built. The plan was read by a reviewer before any of it was built,
+and the findings T1 to T15 in doc/design_review.rst were fixed in it.
 
 Blocks and wiring
 -----------------
@@ -21,7 +22,7 @@ Blocks and wiring
 
    vccd, t[9:0] ─► mulvref_shift ──(true, complement, vdd levels)──► mulvref_decode
                     latches on vdd,                                   from vreg through vlog
-                    reset by the start-up (sx)                        │
+                    reset while vccd is absent                        │
                                                  therm[15:1] ◄────────┤ one-hot sel[63:0]
                                                      │                ▼
    prereg ─vreg─► ibias (R1 segments) ─vbp─► core ─vh─► mulvref_buffer ─► vref (2 pF)
@@ -80,32 +81,48 @@ the vref pin.
 - First stage: PMOS input pair (gates vh and the feedback tap fb), its well at
   the pair's common source, tail from vbp; NMOS mirror load to vss.
   The pair's common source sits at vh + VSG, so the tail has vreg - vh - VSG,
-  about 0.15 V plus half of VGS13 - VSG(pair), 0.2 to 0.3 V at the crossings.
-  The tail and the pair run in weak inversion.
+  about vh + 0.2 V - VSG. With a pair at 0.25 uA a side VSG is 1.18 V at sf
+  and -40 C, which leaves 0.12 V at vh of 1.10 V and less at the headroom
+  row's floor (T4). The pair is therefore wide and short enough that VSG stays
+  near its threshold, and the tail is at least 1.3 uA so that the slew rate
+  into the Miller capacitor is 0.5 V/us or more at -40 C (T5).
 - Second stage: NMOS common source to vss, PMOS load from vreg biased from vbp.
   vbp follows vreg, so the load current and the tail current do not follow the
   supply, and the output's path to vreg above the loop bandwidth is the load's
   drain capacitance against the output capacitance. Miller capacitor from vo
   to the first stage's output.
-- Ladder from vo to vss, about 600 kohm of res_high_po (2.4 uA at vo = 1.44 V):
-  a bottom resistor R_b, 63 equal segments R_s between taps 0 and 63, and a top
-  resistor R_t. The feedback tap is tap 32. Step s = vh R_s / R_32 with
-  R_s / R_32 = 0.305 %, so s is 3.55 to 4.0 mV for vh from 1.165 to 1.31 V
-  (the five corners after the drift trim are at 1.186 to 1.285 V by the R1
-  scan). vo = 1.2 vh, R_32 = 500 kohm, R_s = 1.53 kohm, R_b = 451 kohm,
-  R_t = 53 kohm.
-- Output: tap k = 32 + v reaches the vref pin through one PMOS switch (W 1 um,
-  L 0.5 um, 25 to 65 kohm over the corners at 1.25 V with its gate at 0 V),
-  all 64 in one n-well tied to vo. At the middle code the selected tap is the
+- Ladder from vo to vss, about 800 kohm of res_high_po (about 1.7 uA at
+  vo = 1.35 V): a bottom resistor R_b, 63 equal segments R_s between taps 0
+  and 63, and a top resistor R_t. The feedback tap is tap 32. Step
+  s = vh R_s / R_32 with R_s / R_32 = 0.305 %, so s is 3.55 to 4.0 mV for vh
+  from 1.165 to 1.31 V (the five corners after the drift trim are at 1.186 to
+  1.285 V by the R1 scan). vo is about 1.12 vh, only as far above tap 63 as
+  R_t keeps it.
+- The second stage's PMOS load copies the bias current, which falls by about
+  23 % from 27 to -40 C and by 1/1.26 at the highest drift code, while the
+  ladder current rises a little as the poly cools. The load is sized so that
+  the NMOS stage keeps at least 0.5 uA at -40 C and the highest drift code
+  (T1), about 4.5 uA at tt.
+- Output: tap k = 32 + v reaches the vref pin through one transmission gate
+  (NMOS and PMOS of W 1 um, L 0.5 um, the PMOS in one n-well tied to vo). A
+  PMOS alone reaches megohms at sf and -40 C at the low taps, and the pair is
+  at most 84 kohm at every tap and corner (T2). At the middle code the selected tap is the
   feedback tap, so vref = vh exactly, less the amplifier's offset and its
   finite-gain error. The 2 pF load is charged through the tap's Thevenin
-  resistance (under 130 kohm with the switch), which with the load is a pole
-  near 600 kHz and gives about 24 dB of the 45 dB isolation from vreg that the
-  worst rejection needs at 10 MHz; the output capacitance gives the rest.
+  resistance (under 250 kohm with the switch), which with the load is a pole
+  near 600 kHz at tt and gives about 24 dB of the 45 dB isolation from vreg
+  that the worst rejection needs at 10 MHz. The output capacitance gives the
+  rest. The gate capacitance of the 63 open PMOS switches couples vlog into
+  the pin at about -40 dB, so vlog is filtered from vreg by at least 20 dB at
+  10 MHz (T6). At the middle code the 2 pF load sits on the feedback node,
+  which the compensation must allow for (T12).
 - Range and step: v from -32 to 31 gives -32 s to +31 s, at least -110 to
   +110 mV for s of 3.55 mV or more. Steps are equal by construction, so the
   field is monotonic at every corner unless a segment's mismatch exceeds a
-  step, which 1.5 kohm segments of about 3 um2 do not approach.
+  step, which segments of about 2 kohm do not approach. Contact heads have no
+  temperature coefficient and are a larger share of a short segment than of
+  R_b, so the tap ratios drift by about 10 ppm/C at the end codes (T10). The
+  search therefore chooses the drift code again at the chosen value code.
 - Power-down: an NMOS from pdi clamps vref, vo and fb; tail and load gates
   follow vbp, which pdsw clamps to vss with vreg.
 
@@ -125,16 +142,16 @@ Budgets at vref (tt unless named):
      - two stages
    * - noise at 1 kHz
      - macro at most 400 nV/rtHz (352 today)
-     - pair area for flicker, ladder Thevenin under 130 kohm (under 50 nV/rtHz)
+     - pair area and mirror area (at least 128 um2 a device) for flicker, since a small mirror alone adds 125 nV/rtHz (T13)
    * - phase margin
      - at least 60 deg, 2 pF load, five corners, both end codes at tt, 30 samples at the worst crossing
      - Miller capacitor and the output capacitance, crossover near 300 kHz
    * - supply current
      - macro at most 15 uA at tt (8.2 uA today)
-     - ladder 2.4 uA, second stage about 3.2 uA with the ladder, first stage 0.5 uA
+     - second stage about 4.5 uA with the ladder, first stage 1.3 uA
    * - wake
      - at most 15 us at every corner and crossing
-     - vh no longer carries the 2 pF, so it settles with top (about 8 us); the buffer slews about 1 V/us
+     - vh no longer carries the 2 pF, so it settles with top (about 8 us); the buffer slews at 0.5 V/us or more at -40 C
 
 Level shifters
 --------------
@@ -143,18 +160,23 @@ One shifter a bit, in mulvref_shift:
 
 - an input inverter on vccd makes the complement, so the pin takes a single
   1.8 V level;
-- a latch on vdd (cross-coupled PMOS from vdd, NMOS pull-downs gated by the
-  input and its complement) gives true and complement outputs at 0 and vdd
-  levels. It draws no current once settled, across 1.62 to 1.98 V;
-- a reset NMOS on the true side, gated by the start-up's sx node, forces the
-  latch to zero while the start-up runs. sx is high on every supply ramp,
-  every pd release and every brown-out until vbn is up, and low otherwise
-  (0.2 V or less, row ``startup_released``), so the shifters come out of every
-  start in the zero code, whatever state they powered up in, and keep it while
-  both inputs are low with the logic domain off (DR21, DR27). With the logic
-  on, the inputs override the latch as soon as sx falls. mulvref_startup gains
-  sx as a port, drawn at its edge. In power-down sx is held low, so a code held
-  at 1.98 V meets no reset and passes no current.
+- a latch on vdd, two cross-coupled inverters at L 1 um or more, with NMOS
+  pull-downs gated by the input and its complement, gives true and complement
+  outputs at 0 and vdd levels. It draws no current once settled, across 1.62
+  to 1.98 V. The input NMOS is at least three times as strong as the latch's
+  PMOS, for the write at fs, -40 C, 3.6 V and vccd of 1.62 V (T15);
+- a reset NMOS in parallel with the complement's pull-down, gated by a shared
+  node that is high only while vccd is absent. That node is pulled down by an
+  NMOS whose gate is vccd, and pulled up by a PMOS copy of a few tens of nA
+  from ng, the gate of the pre-regulator's mirror. With vccd present the reset
+  is low, so it never fights a held code (T3). With vccd absent both inputs
+  are low, and the reset holds every latch at the zero code actively, so no
+  latch node is left to leakage (T9). The pull-up comes alive with ng during
+  every start, within a few us, before vreg is up. Its copy is the only
+  standing current of the shifters, and it flows only while vccd is present.
+- In power-down ng is at vdd, so the pull-up is off, and an NMOS from pdi
+  holds the reset node low. A code held at 1.98 V then meets no reset and
+  passes only the latches' leakage, which is counted in idd_pd (T8).
 
 The latches are on vdd so that a code change draws their charge from vdd, not
 from vreg (DR22).
@@ -162,22 +184,26 @@ from vreg (DR22).
 Decoders
 --------
 
-mulvref_decode runs from vlog, a local rail fed from vreg through a PMOS
-current limiter (gate at vbp, about 1 uA at most) and held up by a MIM
-capacitor of about 0.5 pF. Settled, the logic draws nothing, so vlog sits at
-vreg. A code change draws its charge from the capacitor, and vreg sees at
-most the limiter's current, well under M4's share of I2 (DR22).
+mulvref_decode runs from vlog, a local rail fed from vreg through a resistor
+of a few hundred kohm and held up by a MIM capacitor of about 1 pF. Settled,
+the logic draws nothing, so vlog sits at vreg. A code change draws its charge
+from the capacitor, and vreg sees at most the droop over the resistor, about
+1 uA, well under M4's share of I2 (DR22). The same RC filters vreg's ripple
+out of vlog above a few hundred kHz (T6), and in power-down the resistor takes
+vlog to vreg's clamped level.
 
 - The drift field is decoded to a thermometer code of 15 outputs. Output j is
   high, closing switch j, for n >= j. The field's true and complement lines
   come straight from the shifters, so one logic level suffices.
 - The value field is decoded one-hot into 64 NAND6 gates of the true and
-  complement lines, each driving one tap switch's gate. The NMOS stack pulls
-  the gate low slowly (turn-on) and the parallel PMOS pull it up fast
-  (turn-off), so the old tap opens before the new one closes, and a skew of a
+  complement lines, each driving one tap's PMOS gate and, through an
+  inverter, its NMOS gate. The NMOS stack pulls the PMOS gate low slowly
+  (turn-on) and the parallel PMOS pull it up fast (turn-off), and the inverter
+  follows, so the old tap opens before the new one closes, and a skew of a
   few ns between bits during a write never turns on a third tap.
-- Power-down: vlog is clamped to vss by an NMOS from pdi, and each decoder
-  output by another. The shifters are on vdd and stay defined.
+- Power-down: vlog follows vreg to vss through its resistor, and each decoder
+  output is clamped to vss by an NMOS from pdi. The shifters are on vdd and
+  stay defined.
 
 The register
 ------------
@@ -197,8 +223,8 @@ Trim search
 One command bench (``trim``) lists its blocks in ``cell`` and simulates them
 through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``. It finds d by bisection
 on the sign of vref(125 C) - vref(-40 C), within the corner's usable range,
-then v as the code nearest 1.200 V at 27 C, and judges the drift at the final
-pair of codes. It prints the trimmed error, the trimmed drift, the codes, the
+then v as the code nearest 1.200 V at 27 C, then d again at that v and v again
+at the new d, and judges the drift at the final pair of codes. It prints the trimmed error, the trimmed drift, the codes, the
 range and the largest and smallest value step. About 4 temperature sweeps and
 7 operating points a corner.
 
@@ -218,7 +244,9 @@ Rows
   every corner, and at ss_hot_low_res with each latch started in both states;
   vref within 1.08 to 1.32 V.
 - Extreme codes at tt: headroom, PSRR at 1 kHz, both phase margins and start-up
-  at both end codes of each field.
+  at both end codes of each field, and the buffer's second-stage current at
+  the highest drift code at ss_cold and at sf, -40 C (T1, T15).
+- Wake with a trimmed code held through power-down (T3).
 - The buffer's loop: phase margin at the five corners and over 30 samples at
   the worst crossing.
 - Wake at most 15 us in signoff/mulvref_tight.toml, nominal and over 30
@@ -227,9 +255,12 @@ Rows
 Area
 ----
 
-R1's segments and switches add about 150 um2 to the bias. The ladder (600 kohm
-of res_high_po) is the largest new part, about 1,300 um2; the amplifier about
-400 um2; 64 tap switches and the decoders about 900 um2; ten shifters about
-300 um2. This puts the macro near 15,800 um2, over the 15,000 um2 bound unless
-the ladder is folded over the decoders' area on met3, which the drawing must
-try first.
+R1's segments and switches add about 150 um2 to the bias. The ladder
+(800 kohm of res_high_po) is the largest new part, about 1,500 um2, the
+amplifier about 500 um2, 64 tap gates and the decoders about 1,100 um2, and
+ten shifters about 300 um2. The Miller capacitor (up to 2 pF, about
+1,000 um2) and the vlog capacitor (about 500 um2) are MIM between met3 and
+met4, so they are drawn over the ladder, the amplifier and the decoders and
+add no area of their own (T7). This puts the macro near 16,300 um2 before
+the free area beside the pre-regulator and the start-up is used, against the
+15,000 um2 bound, so the drawing must reuse that area.
