@@ -628,3 +628,238 @@ extracted, and from signoff/mulvref_macro.toml on the whole extracted macro.
      - Minor
      - None in this phase.
      - The area figure of signoff/mulvref_macro.toml. Aim not met.
+
+Review of the trim plan
+-----------------------
+
+The trim plan (the later phase of shared/architecture.md, section "Trim, the
+later phase") was read by a reader who had no part in it, who worked the trim
+by hand. Nothing was simulated at that reading, so the failing cases below are
+estimates, except where a row says otherwise. The plan was fixed before any
+trim circuit was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 27 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - DR20
+     - A value step taken from unequal halving widths shifts vref in
+       proportion to absolute temperature, about 2.8 ppm/C for each mV. The
+       drift trim at tt leaves about 37 mV for the value trim, so the drift
+       would end near -103 ppm/C (about -183 ppm/C at ss_hot_low_res), and a
+       second drift pass cannot undo it.
+     - Blocker for that arrangement
+     - The value step is a fixed fraction of the buffered halving node, taken
+       from a resistor ladder whose ratio does not depend on temperature.
+     - ``trim_tc`` and ``trim_tc_value_ends`` of the trim search.
+   * - DR21
+     - With the 1.8 V domain still off, the shifters see all inputs low and a
+       register that changes only on a clock edge has no defined value, so a
+       field read as a plain binary code would start at one of its ends
+       (about 1.455 V at ss_hot_low_res, 0.99 V at ff_hot_high_res).
+     - Major
+     - Both fields are two's complement offsets, so 0 V inputs are the
+       untrimmed code, and the register resets asynchronously.
+     - ``logic_off`` rows of the logic-off power-up, and the register's reset
+       test with and without a clock.
+   * - DR22
+     - A first write that raises about seven switch gates at ss_cold draws
+       0.35 to 0.7 pC from vreg against about 0.5 pF on it, with 0.153 V of
+       vreg - top, and vref would move by 30 to 100 mV.
+     - Major
+     - The shifters' latches run from vdd, and the decoders run from a rail
+       fed from vreg through a current limiter and held by its own capacitor.
+     - ``code_change`` rows on the least vreg - top and on vref's excursion.
+   * - DR23
+     - Five value bits cannot span +-90 mV in steps of 6 mV, since every
+       step would have to be exact to 3 % at every corner.
+     - Major
+     - Six value bits, steps of about 3.7 mV, +-110 mV.
+     - ``trim_range_up``, ``trim_range_down`` and ``trim_step`` at every
+       corner.
+   * - DR24
+     - A timing report written by the project would judge what the sign-off
+       command's own checks judge.
+     - Not adopted
+     - The register's flow prints the stock flow's own slack at its slow and
+       fast corners, as a command bench with no corners.
+     - The register's flow, with the next step of the trim.
+   * - DR25
+     - A value ladder hung on the core's top node either slows the wake or
+       moves the untrimmed rows. At about 27 Mohm the 2 pF load wakes in
+       84 to 85 us (ss_cold, and sf at -40 C, 3.0 V, high res). At 4 Mohm
+       the wake is 14.8 us but the ladder takes half of the stack's current
+       and vref falls to 1.111 V at tt and 1.040 V at ff_hot_high_res; fed by
+       one more M11 unit, vref is back but the untrimmed drift reaches
+       317 ppm/C at ff_hot and 373 ppm/C at ss_hot_low_res. A ladder of
+       several Mohm would also take about 6,000 um2.
+     - Blocker for that arrangement
+     - The halving node drives only the gate of a buffer, whose ladder of
+       about 600 kohm sets the value, and which charges the 2 pF load.
+     - Every untrimmed row with the buffer in place, ``wake`` in
+       signoff/mulvref_tight.toml at 15 us with 30 samples, and the buffer's
+       loop rows.
+   * - DR26
+     - A binary drift field built of 45, 22.5, 11.25 and 5.6 kohm segments,
+       written from code 7 to 8 at tt, moves vref the wrong way first: it
+       dips to 1.1935 V if the top bit opens 1 us early and rises to
+       1.2388 V, 30 mV past its end point, if the lower bits close 1 us
+       early (58 mV with 3 us). Current-limited drivers make exactly this
+       skew.
+     - Major
+     - The drift field is a thermometer code of 15 equal segments, and the
+       value field is one-hot, each tap switch turning on slowly and off
+       fast, so the old tap opens first.
+     - ``code_change`` rows on vref's excursion beyond its end points.
+   * - DR27
+     - Some rows cannot hold at the extreme codes. The value field moves vref
+       by 110 mV either way by design, the lowest drift code alone gives
+       1.280 V at tt, and at ss_hot_low_res vdd - vreg falls from 0.194 V at
+       the middle drift code to 0.093 V at R1 of 0.85 and 0.045 V at 0.70
+       (PSRR at 1 kHz -60.4 and -11.6 dB). A latch that draws no current keeps
+       whatever state it powered up in while both inputs are low.
+     - Major
+     - vref's window rows hold at trimmed codes only. Headroom, PSRR, phase
+       margins and start-up are held at the end codes at tt. The trim search
+       never leaves a corner's usable drift range, and the datasheet gives
+       it. Every shifter is reset to the zero code by the start-up.
+     - ``extreme_*`` rows at tt, the search's headroom at its chosen code, and
+       the logic-off power-up with the latches started in both states.
+
+Review of the trim plan as written
+----------------------------------
+
+Before any trim circuit was built, the written plan (doc/trim_plan.rst) was
+read by a reviewer who had no part in it and was given only the
+specification and the plan. The reviewer worked cases by hand and checked
+several with scratch ngspice decks on the kit's models (the figures marked
+sim below). The plan was fixed as the last column says before building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 29 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - T1
+     - The second stage's load copies Ib, which falls to 0.77 of its 27 C
+       value at -40 C (sim) and by 1/1.26 at the highest drift code, while
+       a 600 kohm ladder takes 2.4 to 2.5 uA. At -40 C and d = 7 the load is
+       0.39 uA short, vo is capped near 1.17 V and vref comes out about 17 %
+       low.
+     - Blocker
+     - Ladder of about 800 kohm, vo about 1.12 vh, load sized to leave the
+       NMOS stage 0.5 uA at -40 C and d = 7.
+     - The buffer's rows at the end codes, cold.
+   * - T2
+     - A PMOS tap switch with its well at vo reaches 1 to 29 Mohm at the low
+       taps at sf and -40 C (sim), so a write from v = 31 to -32 takes
+       28.7 us there.
+     - Major
+     - Transmission gates, at most 84 kohm at every tap and corner (sim).
+     - ``code_change`` rows at sf, -40 C.
+   * - T3
+     - A reset driven by the start-up's sx fights a code held by a running
+       logic domain at every start, drawing up to 268 uA a bit (sim), and a
+       won reset returns the trimmed code as a write inside the wake.
+     - Major
+     - The reset is active only while vccd is absent, so it never meets a
+       held code.
+     - The logic-off power-up rows, and the wake with a trimmed code.
+   * - T4
+     - The input pair's VSG is 1.18 V at sf and -40 C (sim), leaving the
+       tail 0.12 V at vh of 1.10 V.
+     - Major
+     - A wider pair near its threshold, with the tail's headroom checked at
+       sf, -40 C.
+     - The buffer's operating point rows at the crossings.
+   * - T5
+     - A Miller capacitor of about 2 pF for a 300 kHz crossover gives
+       0.19 V/us at -40 C, so the buffer's slew alone takes 8 to 10 us of the
+       15 us wake.
+     - Major
+     - Tail of at least 1.3 uA, slew of 0.5 V/us or more at -40 C.
+     - ``wake`` rows.
+   * - T6
+     - The 63 open switches couple vlog into the pin at -40 dB at 10 MHz
+       (sim), and a weakly inverted limiter lets vlog follow vreg there.
+     - Major
+     - vlog filtered from vreg by a resistor and a MIM capacitor.
+     - ``psrr_worst``.
+   * - T7
+     - The ladder is poly and cannot be folded over the decoders on met3,
+       and the tally left out about 1,500 um2 of MIM capacitors, so the macro
+       would reach about 17,100 um2.
+     - Major
+     - MIM capacitors drawn over the ladder, amplifier and decoders; the
+       tally redone.
+     - The macro's area figure, when the trim is drawn.
+   * - T8
+     - With a code held at 1.98 V in power-down, a reset gate at 0.2 V leaks
+       15 to 32 nA a bit at 125 C and 3.6 V (sim), up to 323 nA for ten bits.
+     - Major
+     - The reset node is clamped to vss in power-down, and the latches use
+       L of 1 um or more.
+     - ``idd_pd`` with a code held, at ff_hot.
+   * - T9
+     - With vccd and the reset at 0 V, a latch's low node rises to 0.62 V at
+       fs and 125 C (sim), held only by leakage.
+     - Minor
+     - Cross-coupled inverters, and the reset held high while vccd is
+       absent.
+     - The logic-off power-up with the latches started in both states.
+   * - T10
+     - Contact heads have no temperature coefficient and are 27 % of a short
+       segment, so the end taps' ratios drift by +13 and -11 ppm/C (sim).
+     - Minor
+     - The search chooses the drift code again at the chosen value code.
+     - ``trim_tc`` at the five corners.
+   * - T11
+     - An R1 segment of 11.9 um is 6.13 kohm with its heads, not 5.62 kohm
+       (sim), and the switch's on-resistance is up to 20 % of a segment.
+     - Minor
+     - Segments sized with their heads, so the middle code gives today's R1.
+     - The bias bench's current and the untrimmed rows.
+   * - T12
+     - At the middle code the 2 pF load sits on the feedback node, which
+       costs 9 to 18 deg of loop phase at 300 kHz (sim).
+     - Minor
+     - Counted in the compensation.
+     - ``buffer_pm``.
+   * - T13
+     - A W 4 um, L 8 um NMOS mirror adds 125 nV/rtHz a side at 1 kHz (sim),
+       which alone takes the buffer's share of the noise budget.
+     - Minor
+     - At least 128 um2 a mirror device.
+     - The noise figure of the model bench at tt.
+   * - T14
+     - At tt and d = -8 the macro draws about 17 uA, over the 15 uA budget.
+     - Minor
+     - None. The budget holds at the untrimmed code, and the
+       specification's 30 uA at every code.
+     - ``idd`` untrimmed.
+   * - T15
+     - The hardest write of a latch is at fs, -40 C, 3.6 V with vccd at
+       1.62 V, where a PMOS gives 194 uA a unit against 64 uA for the NMOS
+       (sim), and the headroom and end-code rows were only at tt.
+     - Minor
+     - Input NMOS at least three times the latch PMOS. End-code rows at
+       ss_cold and sf, -40 C for the buffer's current.
+     - The code-change rows at sf, -40 C.
+
+The reviewer also found sound: the drift field's arithmetic and its
+monotonic thermometer, the ladder's ratios and range, the output pole near
+600 kHz, the offset with a large enough mirror, the loop gain near 80 dB, the
+droop of vlog on a write of every drift bit (about 0.6 V, recovered in
+0.6 us, no open tap closing), break-before-make, the shifters' zero standing
+current, the zero code with a late logic domain, the decode mapping and the
+search's bisection. The CPU time of the runs, DC rejection and start-up beyond
+the reset were not checked.
