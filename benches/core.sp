@@ -15,7 +15,7 @@ rpd pdin pd 1k
 
 * BLOCKS WIRED AS IN THE TOP, RIPPLE IN THE VREG WIRE TO EVERY LOAD
 xprereg vdd 0 vbn top vset ng nb vregl vreg mulvref_prereg
-xibias vregl 0 vbw vbn vbp mulvref_ibias
+xibias vregl 0 vbw vbn vbp vregl vregl vregl vregl vregl vregl vregl 0 0 0 0 0 0 0 0 mulvref_ibias
 xcore vregl 0 vbp vref pdi top mulvref_core
 xstartup vdd 0 ng nb vbw vbn vset vregl vref pdi mulvref_startup
 xpdsw vdd 0 pd ng nb vset vbw vbn vbp vregl vref pdi mulvref_pdsw

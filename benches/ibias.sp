@@ -17,7 +17,7 @@ rpd pdin pd 1k
 * BLOCKS WIRED AS IN THE TOP, THE BIAS FED THROUGH AN AMMETER
 xprereg vdd 0 vbn top vset ng nb vreg vreg mulvref_prereg
 vbias vreg vregb 0
-xibias vregb 0 vbw vbn vbp mulvref_ibias
+xibias vregb 0 vbw vbn vbp vreg vreg vreg vreg vreg vreg vreg 0 0 0 0 0 0 0 0 mulvref_ibias
 xcore vreg 0 vbp vref pdi top mulvref_core
 xstartup vdd 0 ng nb vbw vbn vset vreg vref pdi mulvref_startup
 xpdsw vdd 0 pd ng nb vset vbw vbn vbp vreg vref pdi mulvref_pdsw

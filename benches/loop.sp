@@ -15,7 +15,7 @@ rpd pdin pd 1k
 * M2 and M4 drive vreg, and every load of it, M5's source vfb among them, hangs
 * on vregl, so each loop of the pre-regulator passes the first probe.
 xprereg vdd 0 vbnp top vset ng nb vregl vreg mulvref_prereg
-xibias vregl 0 vbw vbn vbp mulvref_ibias
+xibias vregl 0 vbw vbn vbp vregl vregl vregl vregl vregl vregl vregl 0 0 0 0 0 0 0 0 mulvref_ibias
 xcore vregl 0 vbp vref pdi top mulvref_core
 xstartup vdd 0 ng nb vbw vbn vset vregl vref pdi mulvref_startup
 xpdsw vdd 0 pd ng nb vset vbw vbn vbp vregl vref pdi mulvref_pdsw
@@ -32,7 +32,7 @@ vsupo supo 0 {vdd}
 rsupo supo slo 10
 lsupo slo vddo 1n
 xprerego vddo 0 vbno topo vseto ngo nbo vreglo vrego mulvref_prereg
-xibiaso vreglo 0 vbwo vbno vbpo mulvref_ibias
+xibiaso vreglo 0 vbwo vbno vbpo vreglo vreglo vreglo vreglo vreglo vreglo vreglo 0 0 0 0 0 0 0 0 mulvref_ibias
 xcoreo vreglo 0 vbpo vrefo pdio topo mulvref_core
 xstartupo vddo 0 ngo nbo vbwo vbno vseto vreglo vrefo pdio mulvref_startup
 xpdswo vddo 0 pd ngo nbo vseto vbwo vbno vbpo vreglo vrefo pdio mulvref_pdsw

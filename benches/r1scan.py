@@ -8,18 +8,19 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "r1scan"
 CONFIG = "signoff/mulvref.toml"
-LEG = re.compile(r"^(xr1[a-z] .* sky130_fd_pr__res_high_po w=\S+ l=)(\S+)", re.M)
-LEGS = 2
+PART = re.compile(r"^(xr1\w* .* sky130_fd_pr__res_high_po w=\S+ l=)(\S+)", re.M)
+# The two fixed legs and the fifteen drift segments.
+PARTS = 17
 
 # R1 SCALES
 # 1.01 gives the sensitivity of vref to the bias current, 0.85 and 1.15 the drift at the res spread.
 SCALES = (0.85, 1.0, 1.01, 1.15)
 
 
-def scale_legs(text, scale):
-    scaled, count = LEG.subn(lambda match: f"{match.group(1)}{float(match.group(2)) * scale:.4g}", text)
-    if count != LEGS:
-        raise ValueError(f"expected {LEGS} R1 legs, found {count}")
+def scale_r1(text, scale):
+    scaled, count = PART.subn(lambda match: f"{match.group(1)}{float(match.group(2)) * scale:.4g}", text)
+    if count != PARTS:
+        raise ValueError(f"expected {PARTS} R1 parts, found {count}")
     return scaled
 
 
@@ -37,7 +38,7 @@ def copy_with_r1(scale):
     for folder in ("cells", "benches", "signoff"):
         shutil.copytree(ROOT / folder, target / folder)
     cell = target / "cells" / "mulvref_ibias.sp"
-    cell.write_text(scale_legs(cell.read_text(), scale))
+    cell.write_text(scale_r1(cell.read_text(), scale))
     return target
 
 

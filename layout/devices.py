@@ -292,6 +292,29 @@ def mos(cell, kind, x, y, width, length, fingers=1):
                   to_um(marked), to_um(diffusion))
 
 
+def turned(cell, draw, x, y, *args, **kwargs):
+    """A device from draw given a quarter turn clockwise, its diffusion's lower left corner at (x, y) um.
+
+    The gate contact, drawn above the diffusion, ends up east of it; the first strip ends up on top.
+    """
+    scratch = gdstk.Cell("turned")
+    device = draw(scratch, 0, 0, *args, **kwargs)
+    shift = (x - device.diffusion[1], y + device.diffusion[2])
+
+    def turn(px, py):
+        return (round(py + shift[0], 3), round(shift[1] - px, 3))
+
+    for polygon in scratch.polygons:
+        cell.add(gdstk.Polygon([turn(px, py) for px, py in polygon.points], polygon.layer, polygon.datatype))
+
+    def turn_box(rectangle):
+        left, bottom, right, top = rectangle
+        return (*turn(right, bottom), *turn(left, top))
+
+    terminals = {name: Terminal(point.layer, *turn(point.x, point.y)) for name, point in device.terminals.items()}
+    return Device(terminals, turn_box(device.box), turn_box(device.diffusion))
+
+
 def nfet(cell, x, y, width, length, fingers=1):
     return mos(cell, "nfet", x, y, width, length, fingers)
 
@@ -435,15 +458,17 @@ RES_WIDTHS = (350, 690, 1410, 2850, 5730)
 LAYERS["rpm"] = (86, 20)
 
 
-def res_high_po(cell, x, y, width, length, segments=1, vertical=True):
+def res_high_po(cell, x, y, width, length, segments=1, vertical=True, space=RES_SPACE / 1000):
     """Parallel res_high_po segments of width by length um, the first poly's lower left corner at (x, y) um.
 
     The length runs between the inner edges of a segment's two contacts, where the poly.res marker ends.
-    Segments lie side by side across their length, unconnected, under one implant, one nitride cut and one
-    rpm marker. Terminals: low and high, lists of one met1 pad per segment, at the end nearer (x, y) and at
-    the far end.
+    Segments lie side by side across their length, space um apart, unconnected, under one implant, one
+    nitride cut and one rpm marker. Terminals: low and high, lists of one met1 pad per segment, at the end
+    nearer (x, y) and at the far end.
     """
-    width, length = nm(width), nm(length)
+    width, length, space = nm(width), nm(length), nm(space)
+    if space < RES_SPACE or space % GRID:
+        raise ValueError(f"segments {um(space)} um apart are closer than {um(RES_SPACE)} um or off the grid")
     if width not in RES_WIDTHS:
         raise ValueError(f"res_high_po comes in widths of {', '.join(str(um(w)) for w in RES_WIDTHS)} um")
     if length < 500 or length % GRID:
@@ -457,7 +482,7 @@ def res_high_po(cell, x, y, width, length, segments=1, vertical=True):
 
     start, side = (nm(y), nm(x)) if vertical else (nm(x), nm(y))
     end = start + length + 2 * RES_HEAD
-    pitch = width + RES_SPACE
+    pitch = width + space
     cut = (width - RES_CUT_WIDTH) // 2
     low, high = [], []
     for segment in range(segments):
@@ -475,13 +500,13 @@ def res_high_po(cell, x, y, width, length, segments=1, vertical=True):
             pads.append(terminal("met1", centre(box(cell, "met1", *pad))))
 
     # IMPLANT, NITRIDE CUT AND MARKER
-    poly = place(start, side, end, side + segments * pitch - RES_SPACE)
+    poly = place(start, side, end, side + segments * pitch - space)
     box(cell, "psdm", *grow(poly, RES_IMPLANT))
     box(cell, "npc", *grow(poly, RES_NPC))
-    short = max(0, RES_MARKER_WIDTH - (segments * pitch - RES_SPACE + 2 * RES_MARKER))
+    short = max(0, RES_MARKER_WIDTH - (segments * pitch - space + 2 * RES_MARKER))
     widen = -(-short // (2 * GRID)) * GRID
     marker = box(cell, "rpm", *place(start - RES_MARKER, side - RES_MARKER - widen,
-                                      end + RES_MARKER, side + segments * pitch - RES_SPACE + RES_MARKER + widen))
+                                      end + RES_MARKER, side + segments * pitch - space + RES_MARKER + widen))
     return Device({"low": low, "high": high}, to_um(marker), to_um(poly))
 
 

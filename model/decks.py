@@ -5,14 +5,14 @@ ROOT = Path(__file__).resolve().parents[1]
 # BLOCKS AND PINS, AS WIRED IN cells/mulvref.sp
 BLOCKS = (
     ("xprereg", "mulvref_prereg", ("vdd", "vss", "vbn", "top", "vset", "ng", "nb", "vreg", "vreg")),
-    ("xibias", "mulvref_ibias", ("vreg", "vss", "vbw", "vbn", "vbp")),
+    ("xibias", "mulvref_ibias", ("vreg", "vss", "vbw", "vbn", "vbp") + ("vreg",) * 7 + ("vss",) * 8),
     ("xcore", "mulvref_core", ("vreg", "vss", "vbp", "vref", "pdi", "top")),
     ("xstartup", "mulvref_startup", ("vdd", "vss", "ng", "nb", "vbw", "vbn", "vset", "vreg", "vref", "pdi")),
     ("xpdsw", "mulvref_pdsw", ("vdd", "vss", "pd", "ng", "nb", "vset", "vbw", "vbn", "vbp", "vreg", "vref", "pdi")),
 )
 PIN_NAMES = {
     "xprereg": ("vdd", "vss", "vbn", "top", "vset", "ng", "nb", "vfb", "vreg"),
-    "xibias": ("vreg", "vss", "vbw", "vbn", "vbp"),
+    "xibias": ("vreg", "vss", "vbw", "vbn", "vbp") + tuple(f"therm{k}" for k in range(1, 16)),
     "xcore": ("vreg", "vss", "vbp", "vref", "pd", "top"),
     "xstartup": ("vdd", "vss", "ng", "nb", "vbw", "vbn", "vset", "vreg", "vref", "pd"),
     "xpdsw": ("vdd", "vss", "pd", "ng", "nb", "vset", "vbw", "vbn", "vbp", "vreg", "vref", "pdi"),

@@ -214,7 +214,7 @@ def test_block_deck_holds_vreg_at_its_operating_point():
     assert f"vhold_r vreg_r 0 dc {op['vreg']:.12g} ac 1" in text
     assert "xcore_b vreg_b 0 vbpc_b vref_b pdi_b top_b mulvref_core" in text
     assert "xprereg_tv vdd_tv 0 vbn_tv top_tv vset_tv ng_tv nb_tv vregl_tv vreg_tv mulvref_prereg" in text
-    assert "xibias_tv vregl_tv 0 vbw_tv vbn_tv vbp_tv mulvref_ibias" in text
+    assert "xibias_tv vregl_tv 0 vbw_tv vbn_tv vbp_tv " + "vregl_tv " * 7 + "0 " * 8 + "mulvref_ibias" in text
     assert set(noise_nodes) == {"vbp_h", "vbn_h", "vref_c", "vreg_p"}
     assert "i(vhold_h)" in vectors and "v(vref_r)" in vectors
     assert checked["p"] == "vreg" and checked["h"] == "vref" and len(checked) == 14

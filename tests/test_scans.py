@@ -17,9 +17,10 @@ r1scan = load("r1scan")
 terms = load("mismatch_terms")
 
 IBIAS = """* R1
-xr1a nr nr1 vss sky130_fd_pr__res_high_po w=0.69 l=158 $ note
-xr1b nr1 vss vss sky130_fd_pr__res_high_po w=0.69 l=158
-"""
+xr1a nr nr1 vss sky130_fd_pr__res_high_po w=0.69 l=108.4 $ note
+xr1b nr1 ns15 vss sky130_fd_pr__res_high_po w=0.69 l=108.4
+xdr1 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=27.1
+""" + "".join(f"xr1s{k} ns{k} ns{k - 1} vss sky130_fd_pr__res_high_po w=0.69 l=11.1\n" for k in range(15, 0, -1))
 
 CORE = """xm12 mid mid top top sky130_fd_pr__pfet_g5v0d10v5 w=3 l=8 ad=1.5 as=1.5 pd=7 ps=7 $ note
 xm13 mid mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.8 l=8 ad=0.9 as=0.9 pd=4.6 ps=4.6
@@ -28,16 +29,18 @@ cw_top top vss 15f
 
 
 # R1 SCAN
-def test_legs_scaled():
-    scaled = r1scan.scale_legs(IBIAS, 1.15)
-    assert scaled.count("l=181.7") == 2
-    assert "l=158" not in scaled
+def test_r1_scaled():
+    scaled = r1scan.scale_r1(IBIAS, 1.15)
+    assert scaled.count("l=124.7") == 2
+    assert scaled.count("l=12.76") == 15
+    assert "l=108.4" not in scaled and "l=11.1\n" not in scaled
+    assert "xdr1 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=27.1" in scaled
     assert "$ note" in scaled
 
 
-def test_legs_missing_fail():
-    with pytest.raises(ValueError, match="2 R1 legs"):
-        r1scan.scale_legs(IBIAS.replace("xr1b", "xr9b"), 1.01)
+def test_r1_part_missing_fails():
+    with pytest.raises(ValueError, match="17 R1 parts"):
+        r1scan.scale_r1(IBIAS.replace("xr1b", "xr9b"), 1.01)
 
 
 def test_figure_parsed():
