@@ -126,7 +126,8 @@ for column in (range(8, 15), range(1, 7)):
         gap = (below.diffusion[0], below.diffusion[3], below.diffusion[2], above.diffusion[1])
         bridge("nsdm", gap, devices.IMPLANT_ENCLOSURE / 1000)
 
-# A ground tap east of each column of switches, whose diffusion would otherwise lie too far from one.
+# Each column of switches gets a ground tap on its east side, since the pair's taps lie more than 15 um
+# from the upper switches.
 switch_taps = []
 for column, ends in ((first_switches, (15, 8)), (second_switches, (1, 7))):
     bottom, top = switches[ends[0]].diffusion[1], switches[ends[1]].diffusion[3]
