@@ -511,6 +511,67 @@ accurate near its crossover at the edge of the fitted band. With the planted
 Cc fault (see
 Other checks) the model's crossover falls from 6.3 to about 1.0 MHz at tt.
 
+Drift field
+-----------
+
+R1 is a fixed part of two legs of four 27.1 um strips (about 106 kohm, 0.70
+of R1) over 15 segments of 11.1 um (5.75 kohm at tt, 0.0375 of R1) at its vss
+end. Each segment's upper node has an NMOS switch to vss (W 4 um, L 0.5 um)
+on a port therm1 to therm15. The middle code closes seven switches, and with
+every contact head and the closed switches counted it gives the 153 kohm of
+the R1 drawn before, so the bias bench at tt moved by +0.07 % in Ib and
++0.01 % in vref (extracted). The bias is now 78.9 by 53.2 um, 4,200 um2; it
+grew sideways into free space inside the vss ring, so the macro keeps its
+size.
+
+The switch is 0.65 to 1.13 kohm at a gate of 2.2 V over the five corners,
+10 to 22 % of a segment (ss_hot_low_res the largest), and the seven closed
+switches are about 0.4 % of R1. A thermometer code stays monotonic whatever
+the switch, so W 4 um was kept.
+
+Scan of the field at tt (tempco through ``signoff sim``, every block
+extracted, n switches closed in a scratch top):
+
+.. list-table::
+   :header-rows: 1
+
+   * - n
+     - 0
+     - 3
+     - 5
+     - 7
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+     - 15
+   * - vref at 27 C (V)
+     - 1.1582
+     - 1.1743
+     - 1.1868
+     - 1.2007
+     - 1.2161
+     - 1.2245
+     - 1.2335
+     - 1.2430
+     - 1.2533
+     - 1.2761
+   * - drift (ppm/C)
+     - 254.4
+     - 200.8
+     - 158.9
+     - 113.5
+     - 63.7
+     - 36.8
+     - 10.3
+     - 23.0
+     - 52.4
+     - 120.4
+
+vref rises strictly with n, in steps of 4.8 to 11.9 mV, and the drift is
+least at n = 11 (drift code -4).
+
 Design failures
 ---------------
 
