@@ -338,6 +338,10 @@ Floorplan, from the vdd edge:
   blocks, met3 runs along x and met4 along y. The area left of the bias
   inside the ring (about 17 by 53 um) is kept for the value ladder of the
   trim, and the south edge for its level shifters.
+- The drift gates leave the bias's west edge with the two halves of the code
+  alternating. The top holds the middle code: therm1 to therm7 are tied to
+  the vreg track by met3 wires, and therm8 to therm15 to the ring's west
+  strip by met2 wires.
 
 ``make layout`` writes build/gds/mulvref.gds and build/lef/mulvref.lef (CLASS
 BLOCK, its size, each pin with its direction and use, and an obstruction over

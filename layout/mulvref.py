@@ -210,6 +210,17 @@ run(prereg["top"], metal(top_x, prereg["top"].y, "met4"))
 run((top_x, prereg["top"].y), metal(top_x, core["top"].y, "met3"), layer="met4")
 run((top_x, core["top"].y), core["top"])
 
+# DRIFT GATES
+# The middle code holds therm1 to therm7 at vreg and the rest at vss. The two
+# sets alternate along the bias's edge, so the vreg gates are reached on met3
+# from the vreg track, above the met2 wires that take the vss gates to the ring.
+for k in range(1, 8):
+    gate = bias[f"therm{k}"]
+    run(metal(vreg_x, gate.y, "met4"), gate)
+for k in range(8, 16):
+    gate = bias[f"therm{k}"]
+    run(gate, metal(ring_west, gate.y, "met1"), layer="met2")
+
 # VREF
 # vref leaves the core straight down to its pin between two vss wires; the
 # start-up and the power-down switches take it over the bottom edge.
