@@ -298,11 +298,12 @@ the pre-regulator's two MIM capacitors.
      - 2,587 um2
      - M1 in the middle of the eight M2 units, M5 between the two halves of M5r
    * - mulvref_ibias
-     - 69.68 by 53.24 um
-     - 3,710 um2
+     - 78.89 by 53.24 um
+     - 4,200 um2
      - the 1:8 pair in three rows of six with M7 in the middle and a dummy
-       finger at each row end, R1 in four segments a leg between two dummy
-       segments, the vbp mirror as six fingers M9n M9 M10 M10 M9 M9n in one well
+       finger at each row end, R1's fixed part in four strips a leg between two
+       dummy strips, its 15 drift segments and switches in two columns to the
+       right, the vbp mirror as six fingers M9n M9 M10 M10 M9 M9n in one well
    * - mulvref_core
      - 84.94 by 19.20 um
      - 1,630 um2
@@ -336,8 +337,8 @@ Floorplan, from the vdd edge:
 - Six met4 tracks between the pre-regulator and the ring carry every net from
   the left half to the core and the bias. Under and between the left-hand
   blocks, met3 runs along x and met4 along y. The area left of the bias
-  inside the ring (about 17 by 53 um) is kept for the value ladder of the
-  trim, and the south edge for its level shifters.
+  inside the ring (about 8 by 53 um since the drift field widened the bias)
+  is kept for the trim, and the south edge for its level shifters.
 - The drift gates leave the bias's west edge with the two halves of the code
   alternating. The top holds the middle code: therm1 to therm7 are tied to
   the vreg track by met3 wires, and therm8 to therm15 to the ring's west
@@ -353,7 +354,8 @@ window on the whole extracted macro at the five corners: -88.7 dB at worst
 rejection from 1 kHz to 10 MHz (-53.2 dB at worst, at ss_hot_low_res) and
 the supply current at the operating point (5.6 uA at least, ss_cold).
 
-The macro misses the area aim of 10,000 um2. The bias alone is 3,710 um2,
+The macro misses the area aim of 10,000 um2. The bias alone is 4,200 um2
+with its drift field (3,710 um2 before it),
 of which the device outlines take about 3,300 um2, and the trim room and the
 channel beside the pre-regulator take about 1,300 um2 more.
 
