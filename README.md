@@ -2,7 +2,9 @@
 
 mulvref is an all-MOS voltage reference hard macro for SKY130. It runs from the 3.3 V I/O rail and gives about 1.20 V to the on-die LDOs of a processor, next to switching logic, so its main figure is supply rejection. A super-source-follower pre-regulator makes a quiet rail, vreg, from vdd, a little above the core's top node, and the bias and the core run from vreg. Every device is a g5v0d10v5 MOS, except R1 of the bias (res_high_po) and the Miller capacitor (cap_mim_m3_1). The design follows the pre-regulated non-bandgap reference of Huang et al., "A -100 dB Power Supply Rejection Ratio Non-bandgap Voltage Reference" (sections 2.2 and 2.3), with a core designed for this kit and a set point taken from the core's top node (doc/design_notes.rst).
 
-Every block is drawn by its own gdstk script in layout/, and layout/mulvref.py places the five blocks and wires them into the macro, 156.3 by 82.0 um (12,820 um2). Every row of signoff/mulvref.toml simulates the five blocks from their extracted layouts, and signoff/mulvref_macro.toml judges the whole macro extracted as one, the wiring between the blocks included.
+Every block is drawn by its own gdstk script in layout/, and layout/mulvref.py places the five blocks and wires them into the macro, 156.3 by 82.0 um (12,820 um2).
+
+The trim (doc/trim_plan.rst) is being built. Its drift field is in the bias and drawn: R1 ends in 15 switched segments, and a search finds the code that flattens vref at each corner. The top holds that field at its middle code, so the macro is untrimmed as before. The trim register, mulvref_trim, is in rtl/ with its Icarus testbench. The value field (an output buffer with a tapped ladder), the level shifters and the decoders are not in the macro yet, and signoff/pending lists each of them and every trim row not yet judged. Every row of signoff/mulvref.toml simulates the five blocks from their extracted layouts, and signoff/mulvref_macro.toml judges the whole macro extracted as one, the wiring between the blocks included.
 
 ```
  vdd ──┬──────────────────┬───────────────────────┐
@@ -32,11 +34,12 @@ Every block is drawn by its own gdstk script in layout/, and layout/mulvref.py p
 | Block | File | Ports | Contents |
 |---|---|---|---|
 | mulvref_prereg | cells/mulvref_prereg.sp, layout/mulvref_prereg.py | vdd vss vbn top vset ng nb vfb vreg | M1 and M2 mirror from vdd (2:8), M3 from vbn, follower M5 (source vfb), sink M6, shunt M4, set-point diode M5r from top in two halves around M5 with its sink M5s, Miller capacitor Cc of about 70 fF, 0.3 pF on vbn |
-| mulvref_ibias | cells/mulvref_ibias.sp, layout/mulvref_ibias.py | vreg vss vbw vbn vbp | beta multiplier with its 1:8 pair (gate vbw) in weak inversion, R1 of 150 kohm, PMOS mirror from vreg, vbn diode M16 for the long mirrors |
+| mulvref_ibias | cells/mulvref_ibias.sp, layout/mulvref_ibias.py | vreg vss vbw vbn vbp therm1 ... therm15 | beta multiplier with its 1:8 pair (gate vbw) in weak inversion, R1 of 153 kohm at the middle drift code (0.70 of it fixed, 15 segments of 0.0375 at its vss end, each shorted by an NMOS switch on a therm port), PMOS mirror from vreg, vbn diode M16 for the long mirrors |
 | mulvref_core | cells/mulvref_core.sp, layout/mulvref_core.py | vreg vss vbp vref pd top | M11 from vbp, NMOS diode M13 and short PMOS diode M12 in series, halving divider M15 over M14, clamps on top and mid (pd pin wired to pdi) |
 | mulvref_startup | cells/mulvref_startup.sp, layout/mulvref_startup.py | vdd vss ng nb vbw vbn vset vreg vref pd | kick current of 0.2 to 0.7 uA, followers that lift vbw, vset and vref no further than the kick level, copies of the kick current out of ng, nb and vset, sense on vbn (pd pin wired to pdi) |
 | mulvref_pdsw | cells/mulvref_pdsw.sp, layout/mulvref_pdsw.py | vdd vss pd ng nb vset vbw vbn vbp vreg vref pdi | two inverters that buffer pd to pdi, and the clamps |
-| mulvref | cells/mulvref.sp, layout/mulvref.py, cells/mulvref.v, cells/mulvref.sym | vdd vss pd vref | the top, which only wires the blocks and joins vfb to vreg; its blackbox Verilog view and xschem symbol |
+| mulvref | cells/mulvref.sp, layout/mulvref.py, cells/mulvref.v, cells/mulvref.sym | vdd vss pd vref | the top, which only wires the blocks, joins vfb to vreg and ties therm1 to therm7 to vreg and therm8 to therm15 to vss (the middle drift code); its blackbox Verilog view and xschem symbol |
+| mulvref_trim | rtl/mulvref_trim.sv, rtl/tb_mulvref_trim.sv | clk rst_n we wdata[9:0] trim[9:0] | trim register in the 1.8 V domain, ten bits behind a write strobe, reset asynchronously to zero (the untrimmed code); not yet connected to the macro |
 
 ## Results
 
@@ -61,6 +64,18 @@ The table gives the worst figure of `signoff run signoff/mulvref.toml` over its 
 
 The project's own rows hold the operating point of the small-signal, drift and model benches, the vref of every mismatch sample, the loop's gain margin and the drift of a copy with every loop opened, the headroom on either side of vreg, the released start-up, vref's peak over its final value after supply ramps and pd releases, the start-up time, the brown-out recovery, the settled vref after power-down, the core's inner nodes and the clamped ports in power-down, the positive loop through the bias, PSRR at 100 kHz and 1 MHz and the worst PSRR up to 10 MHz (with 30 samples at ss_hot_low_res), the headroom rows and PSRR at DC over 30 samples, a 100 mV supply step, and the model's agreement at 10 and 100 kHz, on noise at 1 kHz and on drift. They are listed with the rows above in signoff/mulvref.toml, and all of them are met at the five corners. Each drawn block has a configuration of its own (signoff/mulvref_prereg.toml, mulvref_ibias.toml, mulvref_core.toml, mulvref_startup.toml and mulvref_pdsw.toml), with zero DRC errors in KLayout and Magic, an LVS match and one row on that block alone with its budget named beside it. signoff/mulvref_macro.toml takes the top cell with its full layout and the LEF, and holds PSRR at 1 kHz (-88.7 dB at worst) and vref's window (1.102 to 1.286 V) on the whole macro extracted as one at the five corners, with two project rows on the worst PSRR up to 10 MHz (-53.2 dB) and the supply current at the operating point. signoff/mulvref_tight.toml holds the rows that bind at three crossings: the overshoot at fs, -40 C, 3.6 V and high res (0.40 % nominal, 0.77 % at worst over 30 samples), the phase margin at ss, 125 C, 3.0 V and high res, where mismatch took it lowest before the revision (85.1 deg, 83.8 deg over 30 samples), and the wake and start-up time at sf, -40 C, 3.0 V and high res (18.2 us after a 10 ns pd edge and 19.4 us after a 10 us one, 19.5 us over 30 samples, and 15.8 us). The least phase margin of the crossings is 70.2 deg at ff, -40 C, 3.0 V and low res (`make crossings`), and 69.2 deg over 30 samples there from a scratch run that CI does not repeat.
 
+The drift trim is judged by `drift_trim`, a command bench that wires the blocks as the top does with R1's switches at a code, and bisects the code on the sign of vref(125 C) - vref(-40 C). Figures from `signoff run signoff/mulvref.toml`, every block extracted:
+
+| Corner | Drift code | Drift untrimmed | Drift trimmed | vref at 27 C after the drift trim |
+|---|---|---|---|---|
+| tt | -4 | 113.5 ppm/C | 10.3 ppm/C | 1.234 V |
+| ss_cold | -6 | 156.7 ppm/C | 7.7 ppm/C | 1.276 V |
+| ff_hot | -2 | 46.5 ppm/C | 11.4 ppm/C | 1.199 V |
+| ss_hot_low_res | 1 | 24.3 ppm/C | 7.0 ppm/C | 1.274 V |
+| ff_hot_high_res | -8 | 234.0 ppm/C | 7.1 ppm/C | 1.198 V |
+
+Over 30 mismatch samples at tt, each searched on its own, the trimmed drift is 6.5 to 16.7 ppm/C (row limit 40 ppm/C). At ff_hot_high_res the search ends at the lowest code, so that corner has no drift range left below its optimum. The value field that brings vref to 1.200 V is not built yet.
+
 The crossings of the ranges (`make crossings`, 28 cases beyond the five corners, with every block extracted) are tabulated in benches/crossings.csv, which doc/design_notes.rst includes.
 
 The model (model/mulvref_model.py) gives PSRR against frequency as the sum of a path through vreg (M2's drain conductance, the N gds3 mirror path and the path through the bias, over vreg's closed-loop admittance, times vreg to vref) and the direct path from vdd to vref, with noise from each block's .noise and drift from the core's gate voltages. Its bench, `model`, measures every term at the same corner from copies of the macro with one wire held or driven. doc/datasheet.rst gives the electrical characteristics, curves and application notes.
@@ -69,9 +84,9 @@ The full table, with least and greatest figures, is written to build/signoff/mul
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this kind of machine, which judges what the project builds against the limits of the specification. Only SIGNOFF PASS is signed off. `signoff run` ends in SIGNOFF PASS on all eight configurations in signoff/. signoff/pending holds one project item, the overshoot after a short supply dip below the supply range (R15 in doc/design_review.rst), which no row judges yet. The planted faults are M31's drain left off sx in the start-up's schematic and layout (fails `startup_op` of the start-up's configuration), Cc drawn at 14 by 14 um in the schematic and the layout (fails `pm`, and moves the model's loop crossover from about 6 to about 1 MHz at tt), the core's divider wells merged in the layout (fails LVS of the core) and the macro's vref pin drawn on its vss shield wire (fails LVS of the macro).
+The project needs `signoff`, the sign-off command installed on this kind of machine, which judges what the project builds against the limits of the specification. Only SIGNOFF PASS is signed off. `signoff run` ends in SIGNOFF PASS on all eight configurations in signoff/. signoff/pending holds the overshoot after a short supply dip below the supply range (R15 in doc/design_review.rst), which no row judges yet, and every part and row of the trim that is not built yet. The register's testbench (`register`) and the register alone under ngspice's d_cosim (`cosim_register`) are command benches of signoff/mulvref.toml with rows on their failures, unknown reset outputs and codes read back. The planted faults are M31's drain left off sx in the start-up's schematic and layout (fails `startup_op` of the start-up's configuration), Cc drawn at 14 by 14 um in the schematic and the layout (fails `pm`, and moves the model's loop crossover from about 6 to about 1 MHz at tt), the core's divider wells merged in the layout (fails LVS of the core) and the macro's vref pin drawn on its vss shield wire (fails LVS of the macro).
 
-`signoff run --release` was run on commit 5f93cb0 on all eight configurations in signoff/, and each ended in SIGNOFF PASS, with signoff/pending holding only the project item above. The circuits and layouts are unchanged since; three project rows added later (the macro's worst PSRR and supply current, and the bias bench's vref) have passed only in the ordinary runs.
+`signoff run --release` was last run on commit 5f93cb0, before the drift field, on all eight configurations in signoff/, and each ended in SIGNOFF PASS. It has not been run since, because the pending list is not empty and a release allows nothing open.
 
 ## Use
 
@@ -82,6 +97,8 @@ python3 -m pip install numpy pytest gdstk matplotlib
 make test
 ```
 
+The register's benches need Icarus Verilog 13 (iverilog and vvp) first on PATH, and ngspice with its d_cosim Icarus plug-in; this kind of machine ships both. `rtl/run_tb.sh` runs the register's testbench alone.
+
 `make test` runs the unit tests of the measurement scripts and the model, draws the five blocks and the macro (`make layout`), and then `signoff run` on every configuration in signoff/, and is what CI runs. `make layout` writes the GDS of every block and of the macro to build/gds/ (the macro is build/gds/mulvref.gds) and the macro's LEF to build/lef/mulvref.lef; the blackbox Verilog view is cells/mulvref.v and the xschem symbol cells/mulvref.sym. `make` runs the six main benches at tt and prints their figures. `make crossings` runs every row at the crossings of the ranges, `make pdlevels` tabulates every node's level in power-down at the five corners, and `make model-sweep` runs them too and collects the model's figures and its PSRR and noise curves at every corner and crossing into build/model_sweep/. `make gmid` writes the gm/ID tables to build/gmid/ and prints the headroom estimate, `make r1scan` runs tempco at tt with R1 scaled by 0.85, 1.01 and 1.15, `make mismatch-terms` gives the term-by-term mismatch budget at tt, and `make plots` remakes the PNG plots in doc/ (it needs matplotlib).
 
 | Folder | Holds |
@@ -91,5 +108,6 @@ make test
 | layout/ | the gdstk scripts of the five blocks and the top, their shared device module, the LEF writer and the picture script |
 | signoff/ | the copy of the locked limits, the configurations with the drawn blocks' own limits, and the pending list |
 | model/ | the model, its command bench and decks, and the sweep |
+| rtl/ | the trim register, its testbench and the script that runs it |
 | tests/ | unit tests, faults/ for planted faults, cases/ and fixtures/ |
 | doc/ | datasheet, design review, design notes, plots and their script |
