@@ -894,6 +894,55 @@ Start-up race and wake once extracted
    and the bias mirror's W 10 um fingers (+0.4 us) and R1's heads (+0.3 us)
    slow the bias. Both rows are still met, with less margin (D1 and D2).
 
+Buffer current through M2
+   With a first cut of the output buffer in the macro (schematic, taps tied at
+   the middle code, a scratch run of powerup at tt through ``signoff sim``),
+   vreg settled at 1.54 V, only 11 mV above top, and vref at 1.28 V with vh at
+   0.86 V. Cause: the buffer draws about 6 uA from vreg for its tail and its
+   second stage's load, but M2 feeds a fixed 6.4 uA at tt of which the bias,
+   the core and the follower already take 4.5 uA, and the shunt M4 can only
+   give up what the loads leave. The trim plan budgeted the buffer against
+   the macro's supply current and not against I2. Fix: not made yet. Either
+   I2 grows with more M2 units fed from ng (which adds supply current and
+   M2's capacitance from vdd to vreg, the path of DR18), or the buffer's
+   output device sources only the ladder's current under the loop's control,
+   so that its standing draw from vreg is near the ladder's 1.7 uA. The item
+   stands in signoff/pending as mulvref_buffer.
+
+Simulation time with the trim logic
+   The same scratch macro, with the draft shifters and decoders (about 1,300
+   MOS) beside the buffer, took about 1.2 CPU minutes for one powerup run at
+   tt against about 10 s before. Every transient row and mismatch sample pays
+   this, so the decoders must be lean (a predecoded one-hot with a slow final
+   gate, not a NAND6 a tap) for CI to stay within its time.
+
+Drift search at the end of its range
+   At ff_hot_high_res the sign of vref(125 C) - vref(-40 C) is the same at
+   both end codes, so the search takes the lower end (-8, R1 at 0.70) with
+   7.1 ppm/C. The optimum there lies at or below the field's end, so that
+   corner has no range left for a die whose mismatch wants a lower R1. The
+   30 samples are run at tt only.
+
+d_cosim with a missing design
+   With the register's compiled file missing or invalid, ngspice hung in 5 of
+   12 runs, and in the others d_cosim ran with no ports and only a warning,
+   so the outputs sat at 0 V. Fix: benches/cosim_trim.sh compiles the
+   register before ngspice starts, and the deck quits with an error if no
+   output ever moved. ngspice also substitutes ``$NAME`` and mangles ``&``,
+   ``;`` and backquotes in a ``shell`` line, so the build in the deck is one
+   plain command. /usr/bin/iverilog is version 12, whose output the version
+   13 run-time refuses, so /usr/local/bin must come first on PATH.
+
+Drawing the drift field
+   Via pads on the first drift column's bottom row came 0.135 um from the vss
+   rail under R1 (met1.2 and met2.2), the thick-oxide markers of M16 and of
+   the first switch column left gaps under 0.7 um (hvi.2a), M16's tap sat
+   0.73 um from the mirror's diffusion (diff/tap.20), and the upper switches
+   were more than 15 um from a substrate tap (Magic's LU.2). Fix: the rail
+   moved down to y = 40.13 um with R1's foot taken over the dummy row on
+   met3, both marker gaps bridged, M16 moved 0.45 um past the mirror's
+   marker, and each switch column given its own substrate tap strip.
+
 Other checks
 ------------
 
@@ -962,6 +1011,10 @@ first cut, and the res spread of the kit moves it by +33 and -26 mV, against
 Still open
 ----------
 
+- The value field, the level shifters and the decoders of the trim are not
+  in the macro, and the buffer needs more current through M2 than the
+  pre-regulator gives (see Buffer current through M2). signoff/pending lists
+  each part and every trim row not yet judged.
 - The macro is 12,820 um2 against an aim of 10,000 um2 (D7 in
   doc/design_review.rst).
 - The wake at sf, -40 C, 3.0 V and high res keeps 0.55 us to its 20 us
