@@ -100,8 +100,9 @@ blackbox Verilog view and cells/mulvref.sym the xschem symbol.
 
    The whole macro. Pre-regulator at the top left, start-up and power-down
    switches under it, core (upside down) at the bottom right under the bias,
-   inside their vss ring. The empty area left of the bias is kept for the
-   value ladder of the trim.
+   inside their vss ring. The bias's drift segments and switches are the
+   two columns at its right, and the narrow area left of it is kept for
+   the trim.
 
 Operating conditions
 --------------------
@@ -373,3 +374,8 @@ every project row is met at the five corners and the crossings. Not yet done:
 - The noise model reads low above about 200 kHz, by about 8 dB at 1 MHz.
 - The phase margin is from the transistors only. The model's loop gain is
   not accurate enough near its crossover to give it.
+- The trim has no pins yet. R1's drift field is built and drawn, and held at
+  its middle code inside the macro, so every figure above is untrimmed. At
+  the code that a search finds, the drift falls to 7.0 to 11.4 ppm/C at the
+  five corners (``drift_trim``, extracted), but vref is then 1.198 to
+  1.276 V, and the value field that would bring it to 1.200 V is not built.
