@@ -101,8 +101,8 @@ blackbox Verilog view and cells/mulvref.sym the xschem symbol.
    The whole macro. Pre-regulator at the top left, start-up and power-down
    switches under it, core (upside down) at the bottom right under the bias,
    inside their vss ring. The bias's drift segments and switches are the
-   two columns at its right, and the narrow area left of it is kept for
-   the trim.
+   two short columns at its west end, and the narrow area beside them is
+   kept for the trim.
 
 Operating conditions
 --------------------
