@@ -578,6 +578,61 @@ extracted, n switches closed in a scratch top):
 vref rises strictly with n, in steps of 4.8 to 11.9 mV, and the drift is
 least at n = 11 (drift code -4).
 
+Level shifters and decoders
+---------------------------
+
+Both blocks are schematic, typed by cells/mulvref_shift.py and
+cells/mulvref_decode.py, and not yet in the macro. Their figures are from
+benches/shift.sp and benches/decode.sp, plain ngspice decks run outside CI
+at tt, ss and -40 C, ff and 125 C, sf and -40 C, and fs and -40 C (sf also at
+125 C for the shifters), at vdd of 3.0 and 3.6 V and vreg of 2.37 and 2.8 V.
+The benches stand in for the pre-regulator: vreg comes from a source through
+10 kohm, and ng from two M1 units at the tt current of 1.6 uA, switched to
+vdd in power-down.
+
+- Each shifter has an input inverter on vccd and a latch on vdd of
+  cross-coupled inverters (PMOS L 8 um, NMOS L 1 um), written by two NMOS of
+  W 2 um, L 1 um gated by the input and its complement. A reset NMOS holds q
+  low while vccd is absent. Its gate, absent, is pulled up by a copy of about
+  35 nA from ng, pulled down by an NMOS on vccd, and held low by pdi in
+  power-down.
+- With vccd present the shifters draw 32 to 45 nA from vdd, all of it the
+  copy, the same at 1.62 and 1.98 V. The hardest write (fs, -40 C, 3.6 V)
+  sets a latch at an input of 1.19 V. With vccd absent every latch, started
+  at one or at zero, is reset within 1.5 to 1.9 us of ng coming alive. With
+  a code held at 1.98 V through power-down the block leaks 2.7 nA at ff and
+  4.4 nA at sf (125 C, 3.6 V).
+- The decoders run from vlog, 450 kohm of res_high_po from vreg held by
+  about 1 pF. Every code decodes in all 20 cases. Each thermometer output is
+  one complex gate on the lines of n that all move the same way in the
+  end-to-end writes, and no switch moves against the change there. A change
+  inside the field (d from 0 to -1, say) can pass intermediate codes for tens
+  of ns, which was not simulated.
+- Each tap has a NAND6 on selb and an inverter on sel. The old tap opens 19.6
+  to 54 ns before the new one closes. Skew between bits of up to 15 ns closes
+  no third tap at any case tried; 20 ns closes one at sf, -40 C, 3.6 V, and
+  30 ns at ff and fs.
+- Settled, vlog sits within 5 mV of vreg. The worst drift write droops vlog by
+  384 mV and draws 0.58 pC from vreg, at most 0.85 uA.
+- The thermometer outputs open in 20 to 36 ns and close in 12 to 15 ns, the
+  reverse of what the plan preferred, because they read the complement lines,
+  which rise slowly through the latch PMOS.
+- The decoder holds 1,137 MOS and 143 output clamps, far above the plan's
+  area tally, and it slows a macro run about seven times (see Simulation time
+  with the trim logic).
+
+Failures met on the way:
+
+- A copy PMOS of W 0.5 um, L 2 um copied 94 nA at tt, not the 20 nA its W/L
+  suggests, since narrow devices copy more in this kit. Fix: W 0.42 um, L 4 um.
+- With the write NMOS at L 0.5 um a held code leaked 31 nA in power-down at
+  sf and 125 C. Fix: L 1 um, with a longer latch PMOS to keep the ratio.
+- With the latch PMOS at L 4 um, 20 ns of skew closed tap 1 for about 5 ns at
+  ff and 125 C. Fix: L 8 um, which keeps both lines of a bit low for longer.
+- The decode bench first judged overlap by switch current, which the droop
+  of vlog coupled into the open taps' gates. Fix: gate voltages are compared
+  with the channel level.
+
 Design failures
 ---------------
 

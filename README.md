@@ -4,7 +4,7 @@ mulvref is an all-MOS voltage reference hard macro for SKY130. It runs from the 
 
 Every block is drawn by its own gdstk script in layout/, and layout/mulvref.py places the five blocks and wires them into the macro, 156.3 by 82.0 um (12,820 um2).
 
-The trim (doc/trim_plan.rst) is being built. Its drift field is in the bias and drawn: R1 ends in 15 switched segments, and a search finds the code that flattens vref at each corner. The top holds that field at its middle code, so the macro is untrimmed as before. The trim register, mulvref_trim, is in rtl/ with its Icarus testbench. The value field (an output buffer with a tapped ladder), the level shifters and the decoders are not in the macro yet, and signoff/pending lists each of them and every trim row not yet judged. Every row of signoff/mulvref.toml simulates the five blocks from their extracted layouts, and signoff/mulvref_macro.toml judges the whole macro extracted as one, the wiring between the blocks included.
+The trim (doc/trim_plan.rst) is being built. Its drift field is in the bias and drawn: R1 ends in 15 switched segments, and a search finds the code that flattens vref at each corner. The top holds that field at its middle code, so the macro is untrimmed as before. The trim register, mulvref_trim, is in rtl/ with its Icarus testbench. The level shifters and the decoders are built as schematic blocks (cells/mulvref_shift.sp and cells/mulvref_decode.sp, typed by the scripts beside them) and checked by their own decks, benches/shift.sp and benches/decode.sp, outside CI. Neither is in the macro yet, and the value field's output buffer is not built. signoff/pending lists each of them and every trim row not yet judged. Every row of signoff/mulvref.toml simulates the five blocks from their extracted layouts, and signoff/mulvref_macro.toml judges the whole macro extracted as one, the wiring between the blocks included.
 
 ```
  vdd ──┬──────────────────┬───────────────────────┐
@@ -39,6 +39,8 @@ The trim (doc/trim_plan.rst) is being built. Its drift field is in the bias and 
 | mulvref_startup | cells/mulvref_startup.sp, layout/mulvref_startup.py | vdd vss ng nb vbw vbn vset vreg vref pd | kick current of 0.2 to 0.7 uA, followers that lift vbw, vset and vref no further than the kick level, copies of the kick current out of ng, nb and vset, sense on vbn (pd pin wired to pdi) |
 | mulvref_pdsw | cells/mulvref_pdsw.sp, layout/mulvref_pdsw.py | vdd vss pd ng nb vset vbw vbn vbp vreg vref pdi | two inverters that buffer pd to pdi, and the clamps |
 | mulvref | cells/mulvref.sp, layout/mulvref.py, cells/mulvref.v, cells/mulvref.sym | vdd vss pd vref | the top, which only wires the blocks, joins vfb to vreg and ties therm1 to therm7 to vreg and therm8 to therm15 to vss (the middle drift code); its blackbox Verilog view and xschem symbol |
+| mulvref_shift | cells/mulvref_shift.sp, cells/mulvref_shift.py | vdd vss vccd pd ng t0 ... t9 q0 ... q9 qb0 ... qb9 | ten level shifters, an input inverter on vccd and a latch on vdd each, reset to zero while vccd is absent; not yet in the macro |
+| mulvref_decode | cells/mulvref_decode.sp, cells/mulvref_decode.py | vreg vss pd q0 ... q9 qb0 ... qb9 therm1 ... therm15 sel0 ... sel63 selb0 ... selb63 | thermometer decode of the drift field and one-hot decode of the value field from vlog, a filtered rail from vreg; not yet in the macro |
 | mulvref_trim | rtl/mulvref_trim.sv, rtl/tb_mulvref_trim.sv | clk rst_n we wdata[9:0] trim[9:0] | trim register in the 1.8 V domain, ten bits behind a write strobe, reset asynchronously to zero (the untrimmed code); not yet connected to the macro |
 
 ## Results
