@@ -264,3 +264,18 @@ met4, so they are drawn over the ladder, the amplifier and the decoders and
 add no area of their own (T7). This puts the macro near 16,300 um2 before
 the free area beside the pre-regulator and the start-up is used, against the
 15,000 um2 bound, so the drawing must reuse that area.
+
+Found while building
+--------------------
+
+- The buffer's current must come through M2, which feeds a fixed 6.4 uA at
+  tt of which the bias, the core and the follower already take 4.5 uA. A
+  first cut of the buffer drawing about 6 uA from vreg starved the shunt and
+  vreg fell onto top. The plan budgets the buffer against the macro's supply
+  current only. Either I2 grows (more M2 units from ng, with their
+  capacitance from vdd to vreg) or the output stage sources only the
+  ladder's current under the loop's control. This changes the architecture
+  and needs its own review before it is built.
+- The decoder as planned holds 1,137 MOS and slows every macro run about
+  seven times, so a predecoded one-hot with a slow final gate is to replace
+  the NAND6 a tap before the decoder joins the macro.
