@@ -4,7 +4,7 @@ mulvref is an all-MOS voltage reference hard macro for SKY130. It runs from the 
 
 Every block is drawn by its own gdstk script in layout/, and layout/mulvref.py places the five blocks and wires them into the macro, 156.3 by 82.0 um (12,820 um2).
 
-The trim (doc/trim_plan.rst) is being built. Its drift field is in the bias and drawn: R1 ends in 15 switched segments, and a search finds the code that flattens vref at each corner. The top holds that field at its middle code, so the macro is untrimmed as before. The trim register, mulvref_trim, is in rtl/ with its Icarus testbench. The level shifters and the decoders are built as schematic blocks (cells/mulvref_shift.sp and cells/mulvref_decode.sp, typed by the scripts beside them) and checked by their own decks, benches/shift.sp and benches/decode.sp, outside CI. Neither is in the macro yet, and the value field's output buffer is not built. signoff/pending lists each of them and every trim row not yet judged. Every row of signoff/mulvref.toml simulates the five blocks from their extracted layouts, and signoff/mulvref_macro.toml judges the whole macro extracted as one, the wiring between the blocks included.
+The trim (doc/trim_plan.rst) is being built. Its drift field is in the bias and drawn: R1 ends in 15 switched segments, and a search finds the code that flattens vref at each corner. The top holds that field at its middle code, so the macro is untrimmed as before. The trim register, mulvref_trim, is in rtl/ with its Icarus testbench. The level shifters and the decoders are built as schematic blocks (cells/mulvref_shift.sp and cells/mulvref_decode.sp, typed by the scripts beside them) and checked by their own decks, benches/shift.sp and benches/decode.sp, outside CI. Neither is in the macro yet. The value field's output buffer is a first cut (cells/mulvref_buffer.sp, typed by cells/mulvref_buffer.py) whose sizes are not closed and which no bench runs yet, because it needs more current through M2 than the pre-regulator gives. signoff/pending lists each of them and every trim row not yet judged. Every row of signoff/mulvref.toml simulates the five blocks from their extracted layouts, and signoff/mulvref_macro.toml judges the whole macro extracted as one, the wiring between the blocks included.
 
 ```
  vdd ──┬──────────────────┬───────────────────────┐
