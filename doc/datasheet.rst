@@ -149,7 +149,7 @@ and fs cold at 3.6 V with high res and cap). Every figure is extracted unless th
      - 1.102 to 1.287 V
      - 1.102 to 1.287 V
      - powerup
-   * - vref sigma, mismatch (30 samples a corner)
+   * - vref sigma, mismatch (30 fixed-seed samples a corner, which read the spread low)
      - 5.3 mV
      - 5.7 mV (ss_hot_low_res)
      - not run

@@ -55,7 +55,7 @@ The table gives the worst figure of `signoff run signoff/mulvref.toml` over its 
 | Supply current | at most 30 uA at tt | 8.2 uA | tt | powerup |
 | Power-down current | at most 200 nA | 2.8 nA | ff_hot | powerdown |
 | Wake-up to within 1 % | at most 20 us | 15.8 us | ss_cold | powerdown |
-| Output sigma under mismatch | at most 12 mV | 5.7 mV | ss_hot_low_res | mismatch |
+| Output sigma under mismatch | at most 12 mV | 5.7 mV (30 samples a corner, which read the spread low) | ss_hot_low_res | mismatch |
 | Pre-regulator phase margin | at least 55 deg | 75.0 deg | ff_hot | loop |
 | vref at tt | 1.14 to 1.26 V | 1.201 V | tt | powerup |
 | vref at every corner | 1.08 to 1.32 V | 1.102 to 1.287 V | ff_hot_high_res, ss_hot_low_res | powerup |
